@@ -1,0 +1,31 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+LEAVES := gm_1u26 gm_2u33 gm_0u96 node_short integrator_cap bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+PYTHON ?= python3
+
+.PHONY: all netlist rtl test signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem leaves the netlist in place and exits 0 when a symbol is missing, so the
+# netlist is checked for the marker it writes instead
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null
+	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
+	@test -s $@
+
+build/netlist build/rtl:
+	mkdir -p $@ $(HOME)/.xschem
+
+clean:
+	rm -rf build
+
+rtl: build/rtl/natsym_wake.vvp
+
+build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
+	iverilog -g2012 -o $@ $<
