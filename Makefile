@@ -6,9 +6,27 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test signoff clean
+.PHONY: all setup netlist rtl test typical signoff clean
+
+BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup
 
 all: netlist rtl
+
+setup:
+	bash tools/setup.sh
+
+# the tests: the Python measurements' own tests on a fresh build
+test: setup netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+# the main job: every bench once at typical, then the results
+typical: setup netlist rtl
+	@for bench in $(BENCHES); do signoff sim signoff/natsym.toml $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do cat build/signoff/natsym.sim.$$bench/spec/table.md; done
+
+# the whole sign-off, every corner and the mismatch samples
+signoff: setup netlist rtl
+	signoff run signoff/natsym.toml
 
 netlist: $(NETLISTS)
 

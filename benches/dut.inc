@@ -1,0 +1,25 @@
+* natsym with the source impedances and loads of its place on the chip
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include spice/natsym.spice
+
+.param vid=0 acd=0 acc=0 acref=0 ramp=0
+
+* ramp=1 brings the supply up from 0 V in 10 us
+vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good natsym
+
+* input through 1 kOhm per half, differential and common-mode test signals
+vsigp sigp 0 dc {0.38+vid/2} ac {acd/2+acc}
+vsign sign 0 dc {0.38-vid/2} ac {acc-acd/2}
+rsigp sigp inp 1k
+rsign sign inn 1k
+
+* vcm from the chip's reference through 10 kOhm and 100 pF
+vref vref 0 dc 0.38 ac {acref}
+rref vref vcm 10k
+cref vcm 0 100p
+
+* next stage
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p

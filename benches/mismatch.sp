@@ -1,0 +1,35 @@
+* natsym under mismatch: input-referred offset and CMRR at 50 Hz for one sample
+.include benches/dut.inc
+.include benches/static_logic.inc
+.option method=gear reltol=1e-4
+.save v(outp) v(outn)
+
+.control
+op
+let vod = v(outp)-v(outn)
+set vod_dc = "$&vod"
+destroy all
+
+alterparam acd=1
+reset
+ac lin 50 1 50
+let adm = mag(v(outp)-v(outn))
+let a_dc = adm[0]
+let a_50 = adm[49]
+set a_dc = "$&a_dc"
+set a_50 = "$&a_50"
+destroy all
+
+alterparam acd=0
+alterparam acc=1
+reset
+ac lin 1 50 50
+let acm = mag(v(outp)-v(outn))
+let cmrr = 20*log10($a_50/(acm + 1e-30))
+let offset = 1000*$vod_dc/$a_dc
+echo "dc_gain = $a_dc"
+echo "acm_50hz = $&acm"
+echo "cmrr_50hz_db = $&cmrr"
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Installs what the build, the benches and the tests use. The EDA tools and the
+# PDK come with the machine image; their absence stops here rather than later.
+set -euo pipefail
+
+missing=()
+for tool in ngspice xschem iverilog vvp signoff; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  echo "setup: not on PATH and not installable from the package registries here: ${missing[*]}" >&2
+  exit 1
+fi
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+
+packages=()
+command -v make >/dev/null || packages+=(make)
+command -v rsync >/dev/null || packages+=(rsync)
+command -v python3 >/dev/null || packages+=(python3 python3-pip)
+if [ ${#packages[@]} -gt 0 ]; then
+  apt-get update -q
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${packages[@]}"
+fi
+
+python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+mkdir -p "$HOME/.xschem"
