@@ -3,15 +3,16 @@
 .include spice/biquad2.spice
 .include spice/natsym.spice
 
-.param vid=0 acd=0 acc=0 acref=0 ramp=0
+.param vid=0 acd=0 acc=0 acref=0 ramp=0 amp=0 fsig=1k
 
 * ramp=1 brings the supply up from 0 V in 10 us
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+
 xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good natsym
 
-* input through 1 kOhm per half, differential and common-mode test signals
-vsigp sigp 0 dc {0.38+vid/2} ac {acd/2+acc}
-vsign sign 0 dc {0.38-vid/2} ac {acc-acd/2}
+* input through 1 kOhm per half: DC, AC and sine (amp is differential peak)
+vsigp sigp 0 dc {0.38+vid/2} ac {acd/2+acc} sin({0.38+vid/2} {amp/2} {fsig})
+vsign sign 0 dc {0.38-vid/2} ac {acc-acd/2} sin({0.38-vid/2} {-amp/2} {fsig})
 rsigp sigp inp 1k
 rsign sign inn 1k
 

@@ -2,12 +2,12 @@
 .include benches/dut.inc
 .include benches/static_logic.inc
 
-* the input is referred to one half's source, which carries half of the
-* differential signal, so the integrated figure is halved below
+* the input is referred to one half's source: the other half's source is
+* quiet, so that source alone is the differential input
 .control
 noise v(outp,outn) vsigp dec 20 1 5k 1
 setplot noise2
-let noise_uvrms = 1e6*inoise_total/2
+let noise_uvrms = 1e6*inoise_total
 echo "noise_uvrms = $&noise_uvrms"
 print all > noise_terms.txt
 .endc

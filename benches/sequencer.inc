@@ -2,17 +2,14 @@
 
 .subckt sequencer clk rst_n enable bias_good bias_en short ready dvdd vss
 
-* inputs
-* One threshold at half of dvdd keeps the bridges out of the unknown state,
-* because Icarus would see an x between two thresholds as a second clock edge.
+* inputs, threshold at half of dvdd
 ain [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(bias_good vss)]
 + [clk_d rst_n_d enable_d bias_good_d] sequencer_in
 .model sequencer_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
 
-* logic
+* logic; the deck defines the sequencer_rtl model, because only the deck's
+* own text has $ROOT replaced by the project folder
 awake [clk_d rst_n_d enable_d bias_good_d] [bias_en_d short_d ready_d] sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/natsym_wake.vvp"]
 
 * outputs, dvdd levels through 1 kOhm
 aout [bias_en_d short_d ready_d] [%vd(bias_en_int vss) %vd(short_int vss) %vd(ready_int vss)]

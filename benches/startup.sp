@@ -1,8 +1,8 @@
 * natsym bias start-up: supply ramp, enable, and 1 us and 10 us enable pulses
 .include benches/dut.inc
 .option method=gear reltol=1e-4
-.param ten=0 twidth=1 trim_code=4
-.save v(bias_good) v(xdut.vbp_1u26) v(xdut.vbn_1u26) i(vdd) v(vdd)
+.param ten=1u twidth=1
+.save v(vdd) v(bias_good) v(xdut.vbp_1u26) v(xdut.vbn_1u26) i(vdd)
 
 * logic from dvdd through 1 kOhm with 1 ns edges; dvdd follows the supply ramp
 vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} 10u {dvdd})
@@ -21,7 +21,8 @@ alterparam ramp=1
 alterparam ten=1n
 reset
 tran 0.2u 400u
-meas tran good_at when v(bias_good)={vdd/2} rise=1
+let half_vdd = v(vdd)[length(v(vdd))-1]/2
+meas tran good_at when v(bias_good)=$&half_vdd rise=1
 meas tran line_end find v(xdut.vbp_1u26) at=400u
 let line_error = abs(v(xdut.vbp_1u26) - line_end)
 meas tran line_at when line_error=0.005 fall=last
@@ -42,7 +43,8 @@ alterparam ramp=0
 alterparam ten=20u
 reset
 tran 0.2u 420u
-meas tran good_at when v(bias_good)={vdd/2} rise=1
+let half_vdd = v(vdd)[length(v(vdd))-1]/2
+meas tran good_at when v(bias_good)=$&half_vdd rise=1
 meas tran line_end find v(xdut.vbp_1u26) at=420u
 let line_error = abs(v(xdut.vbp_1u26) - line_end)
 meas tran line_at when line_error=0.005 fall=last

@@ -59,11 +59,10 @@ module natsym_wake (
     end
 
     // outputs
-    // Gating with bias_sync closes the shorts and drops ready on the edge that
-    // loses bias_good rather than one edge later, and gating with clear_n keeps
-    // the outputs known in reset even before the flops have seen a clear edge.
-    // The flags only change while bias_sync has been high for several edges, so
-    // the gates cannot glitch.
+    // Gating with bias_sync closes the shorts on the edge that loses bias_good,
+    // and gating with clear_n keeps the outputs known in reset before any clear
+    // edge. Neither gate can glitch, since the flags move only while bias_sync
+    // is steady.
     assign short = ~(open_q & bias_sync & clear_n);
     assign ready = ready_q & bias_sync & clear_n;
 

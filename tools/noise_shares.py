@@ -5,12 +5,18 @@ import re
 import sys
 
 ROLES = ("tail", "load", "pair", "deg")
-DEVICE_ENDINGS = (".nsg13_lv_pmos", ".nsg13_lv_nmos", ".nr1")
-LINE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+LINE = re.compile(r"^onoise_total(?:_(.+?))?\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+# ngspice prints a whole-device line beside each device's own sources; with
+# OSDI devices that line is not the sum of the sources, so only the sources
+# are added up
+DEVICE_TOTAL = re.compile(r"\.n(sg13_lv_pmos|sg13_lv_nmos|r1)$")
+CLOSURE = 0.01
 
 
 def read_terms(path):
-    terms = {}
+    total = None
+    terms = []
     with open(path) as handle:
         for raw in handle:
             line = raw.strip()
@@ -18,47 +24,46 @@ def read_terms(path):
                 continue
             match = LINE.match(line)
             if match is None:
-                # sub-terms such as "nr1_body thermal noise" carry spaces; only
-                # whole-device and total lines are used
-                if " " in line.split("=")[0].strip():
-                    continue
                 raise ValueError(f"unparsed noise line: {line}")
-            terms[match.group(1)] = float(match.group(2))
-    return terms
+            name, value = match.group(1), float(match.group(2))
+            if name is None:
+                total = value
+            elif not DEVICE_TOTAL.search(name):
+                terms.append((name, value))
+    if total is None:
+        raise ValueError("no onoise_total line")
+    return total, terms
 
 
-def role_of(device):
-    instance = device.split(".")[-2] if "." in device else device
+def role_of(term):
+    parts = term.split(".")
+    instance = parts[-2] if len(parts) > 1 else parts[0]
     for role in ROLES:
         if role in instance:
             return role
     return "other"
 
 
-def shares(terms):
-    if "onoise_total" not in terms:
-        raise ValueError("no onoise_total line")
-    total = terms["onoise_total"]
+def shares(total, terms):
     if total <= 0:
         raise ValueError("onoise_total is not positive")
-    power = {role: 0.0 for role in ROLES + ("other",)}
-    devices = 0
-    for name, value in terms.items():
-        if not name.startswith("onoise_total_"):
-            continue
-        device = name[len("onoise_total_"):]
-        if not device.endswith(DEVICE_ENDINGS):
-            continue
-        power[role_of(device)] += value * value
-        devices += 1
-    if devices == 0:
+    if not terms:
         raise ValueError("no per-device noise terms")
-    return {role: 100.0 * p / (total * total) for role, p in power.items()}
+    power = {role: 0.0 for role in ROLES + ("other",)}
+    for name, value in terms:
+        power[role_of(name)] += value * value
+    summed = sum(power.values())
+    if abs(summed - total * total) > CLOSURE * total * total:
+        raise ValueError(f"noise terms add up to {summed ** 0.5:.4g} V, not onoise_total {total:.4g} V")
+    result = {role: 100.0 * p / (total * total) for role, p in power.items()}
+    flicker = sum(v * v for name, v in terms if "flicker" in name or "1/f" in name)
+    result["flicker"] = 100.0 * flicker / (total * total)
+    return result
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_terms.txt")
-    for role, share in shares(read_terms(path)).items():
+    for role, share in shares(*read_terms(path)).items():
         print(f"{role}_share_pct = {share:.2f}")
     return 0
 

@@ -200,10 +200,12 @@ mos("n", "Mcas_diode", "ncas", "ncas", "vss", "vss", "0.5u", "10u", "25x the cas
 mos("n", "Mcas_off", "ncas", "enb", "vss", "vss", "0.15u", "0.13u", "holds ncas at vss when off")
 
 # start-up
-mos("p", "Mstart_sense", "start_sense", "pcore", "vdd", "vdd", "1u", "20u", "1/100 of the core current")
+mos("p", "Mstart_sense", "start_sense", "pcore", "vdd", "vdd", "10u", "2u", "copy of Mcore_p1: full core current")
 mos("n", "Mstart_diode", "start_sense", "start_sense", "vss", "vss", "0.15u", "0.13u", "short: high Vt at ff")
 mos("n", "Mstart_clear", "start_kick", "start_sense", "vss", "vss", "0.3u", "0.13u", "2x the sense current")
 mos("p", "Mstart_reset", "start_kick", "en", "vdd", "vdd", "0.15u", "1u", "arms the kick when off")
+mos("p", "Mstart_up", "start_kick", "enb", "vdd", "vdd", "0.15u", "100u",
+    "static pull-up, about 20 nA: a core that stops while enabled is kicked again")
 cap("sg13g2_pr/cap_cmim.sym", "Cstart", "vdd", "start_kick", "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X",
     "couples the kick up on a supply ramp")
 mos("p", "Mstart_gate", "start_x", "enb", "pcore", "vdd", "0.15u", "1u", "limits the kick to about 1 uA")
