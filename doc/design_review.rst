@@ -83,9 +83,14 @@ Serious findings
      - While bias_en and short are both high, every shorted node pair is
        held at vcm by two switches in ``node_short`` (the bias block's
        precharge output). Their off conductance is part of the node loss.
-     - ``wakeup`` prints each node's common-mode error when the shorts open
-       and requires the output common mode to have settled within the same
-       1% window as the differential output.
+     - ``wakeup`` prints each node's common-mode error when the shorts open,
+       held within +-10 mV by goals of the sign-off configuration, and
+       requires the output common mode to have settled within the same 1%
+       window as the differential output. Run at slow with the precharge
+       switches removed from a copy of the netlist, the case held: x2 and x4
+       were 247 and 249 mV below vcm when the shorts opened and the output
+       settled 862 us after enable, after ready had risen. With the switches
+       the errors were below 0.2 mV and the output settled after 585 us.
 
 Minor findings
 --------------

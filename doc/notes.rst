@@ -100,3 +100,14 @@ static pull-up (PMOS 0.15/100 um, about 20 nA, off in power-down) now keeps
 the kick armed whenever the core carries no current, and the sense mirror was
 made a full copy of the core device so that a running core overrides the
 pull-up by several times at every corner.
+
+Shorted nodes far from vcm when the shorts opened
+-------------------------------------------------
+
+With 80% of each load fixed, a node that starts at vss and is driven by one
+cell has only 20% of its tail current left to charge it once the fixed loads
+conduct. In a copy of the netlist without the precharge switches, the
+``wakeup`` bench at slow found x2 and x4 247 and 249 mV below vcm when the
+shorts opened, and the output settled 862 us after enable, after ready. The
+node short now also ties both halves to vcm while short and bias_en are both
+high; the same run with the switches gave errors below 0.2 mV and 585 us.
