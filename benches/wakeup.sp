@@ -67,6 +67,17 @@ echo "cm_error_at_open_x1_mv = $&x1_mv"
 echo "cm_error_at_open_x2_mv = $&x2_mv"
 echo "cm_error_at_open_x3_mv = $&x3_mv"
 echo "cm_error_at_open_x4_mv = $&x4_mv"
+let cm_errors = vector(4)
+let cm_errors[0] = x1_mv
+let cm_errors[1] = x2_mv
+let cm_errors[2] = x3_mv
+let cm_errors[3] = x4_mv
+let largest = vecmax(abs(cm_errors))
+let signed = vecmin(cm_errors)
+if abs(signed) < largest
+  let signed = vecmax(cm_errors)
+end
+echo "cm_error_at_open_mv = $&signed"
 let settle_vod_mv = 1000*vod_final
 let settle_cm_mv = 1000*cm_final
 echo "vod_final_mv = $&settle_vod_mv"

@@ -84,7 +84,7 @@ Serious findings
        held at vcm by two switches in ``node_short`` (the bias block's
        precharge output). Their off conductance is part of the node loss.
      - ``wakeup`` prints each node's common-mode error when the shorts open,
-       held within +-10 mV by goals of the sign-off configuration, and
+       held within +-10 mV by the project's own row ``shorts_open_at_vcm``, and
        requires the output common mode to have settled within the same 1%
        window as the differential output. Run at slow with the precharge
        switches removed from a copy of the netlist, the case held: x2 and x4
