@@ -102,6 +102,13 @@ def res(name, p, m, body, why):
     text(x - 60, y + 45, why)
 
 
+def rb_chain(prefix, end, why):
+    for i in range(1, RB_SEGS + 1):
+        a = "vdd" if i == 1 else f"{prefix}_r{i - 1}"
+        b = end if i == RB_SEGS else f"{prefix}_r{i}"
+        res(f"R{prefix}_{i}", a, b, "vss", why.format(i=i))
+
+
 def tail_unit(prefix, drain, gate, why):
     for i in range(1, TAIL_SEGMENTS + 1):
         a = "vdd" if i == 1 else f"{prefix}_r{i - 1}"
@@ -175,10 +182,7 @@ newrow()
 mos("p", "Mcore_p1", "pcore", "pcore", "vdd", "vdd", "10u", "2u", "W/L 5: weak inversion like the pairs")
 for i in range(1, K + 1):
     mos("p", f"Mcore_p2_{i}", "core_b", "pcore", "core_s", "core_s", "10u", "2u", f"unit {i} of K = {K}")
-for i in range(1, RB_SEGS + 1):
-    a = "vdd" if i == 1 else f"core_r{i - 1}"
-    b = "core_s" if i == RB_SEGS else f"core_r{i}"
-    res(f"Rcore_{i}", a, b, "vss", f"R_b segment {i} of {RB_SEGS}")
+rb_chain("core", "core_s", "R_b segment {i} of " + str(RB_SEGS))
 mos("p", "Mcore_cut1", "core_ac", "enb", "pcore", "vdd", "1u", "1u", "L 1u: cuts the branch when off")
 mos("p", "Mcore_cut2", "ncore", "enb", "core_b", "vdd", "1u", "1u", "L 1u: cuts the branch when off")
 mos("n", "Mcore_casc_a", "core_ac", "ncas", "core_a", "vss", f"{CORE_N * 0.5}u", "2u", "cascode: equal Vds in the core")
@@ -217,10 +221,7 @@ mos("p", "Mdet_pa", "det_a", "pcore", "vdd", "vdd", "10u", "2u", "same unit as t
 mos("p", "Mdet_cut_a", "det", "enb", "det_a", "vdd", "1u", "1u", "L 1u: cuts the branch when off")
 for i in range(1, KDET + 1):
     mos("p", f"Mdet_pb_{i}", "det_b", "pcore", "det_s", "det_s", "10u", "2u", f"unit {i} of {KDET}")
-for i in range(1, RB_SEGS + 1):
-    a = "vdd" if i == 1 else f"det_r{i - 1}"
-    b = "det_s" if i == RB_SEGS else f"det_r{i}"
-    res(f"Rdet_{i}", a, b, "vss", f"copy of R_b segment {i}")
+rb_chain("det", "det_s", "copy of R_b segment {i}")
 mos("p", "Mdet_cut_b", "det_nd", "enb", "det_b", "vdd", "1u", "1u", "L 1u: cuts the branch when off")
 mos("n", "Mdet_nd", "det_nd", "det_nd", "vss", "vss", "1u", "10u", "diode, matched to Mdet_nb")
 mos("n", "Mdet_nb", "det", "det_nd", "vss", "vss", "1u", "10u", "mirror, matched to Mdet_nd")
