@@ -111,3 +111,13 @@ conduct. In a copy of the netlist without the precharge switches, the
 shorts opened, and the output settled 862 us after enable, after ready. The
 node short now also ties both halves to vcm while short and bias_en are both
 high; the same run with the switches gave errors below 0.2 mV and 585 us.
+
+Power-down operating point needs the transient fallback
+-------------------------------------------------------
+
+In power-down every integrating node pair is shorted but otherwise held only
+by off devices and capacitors, so the DC solver finds no unique value for it
+and ngspice falls back to a transient operating point in the ``wakeup`` and
+``startup`` benches (the sign-off notes it). The nodes then sit where leakage
+puts them, as on silicon; the precharge switches bring them to vcm once
+bias_en rises, and ``wakeup`` checks that with the ``shorts_open_at_vcm`` row.

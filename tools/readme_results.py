@@ -24,24 +24,26 @@ def main(argv):
     corners = ["tt", "slow", "fast"]
     rows = {}
     for entry in values:
-        rows.setdefault(entry["row"], {})[entry["where"]] = entry
+        rows.setdefault(entry["row"], []).append(entry)
     lines = [BEGIN, "",
              f"From `{label}` on commit {commit}. Every figure comes from the transistor "
-             "schematic (no layout is drawn yet); mismatch rows give the worst of 30 "
-             "fixed-seed samples at typical.", "", table, "",
+             "schematic (no layout is drawn yet); mismatch rows run 30 fixed-seed samples "
+             "at typical, whose range is given.", "", table, "",
              "Figures per corner:", "",
              "| Row | " + " | ".join(corners) + " | Unit | Source |",
              "|---|" + "---|" * len(corners) + "---|---|"]
-    for row, places in rows.items():
+    for row, entries in rows.items():
         cells = []
         for corner in corners:
-            picked = [e for w, e in places.items() if w == corner or w.startswith(corner + " ")]
-            cells.append(f"{float(picked[0]['value']):.4g}" if picked else "")
-        some = next(iter(places.values()))
-        if not any(cells):
-            worst = ", ".join(f"{w}: {float(e['value']):.4g}" for w, e in places.items())
-            cells = [worst] + [""] * (len(corners) - 1)
-        lines.append(f"| {row} | " + " | ".join(cells) + f" | {some['unit']} | {some['netlist']} |")
+            picked = [float(e["value"]) for e in entries
+                      if e["where"] == corner or e["where"].startswith((corner + " ", corner + ","))]
+            if len(picked) == 1:
+                cells.append(f"{picked[0]:.4g}")
+            elif picked:
+                cells.append(f"{min(picked):.4g} to {max(picked):.4g} ({len(picked)} values)")
+            else:
+                cells.append("")
+        lines.append(f"| {row} | " + " | ".join(cells) + f" | {entries[0]['unit']} | {entries[0]['netlist']} |")
     lines += ["", END]
 
     readme = ROOT / "README.md"
