@@ -37,7 +37,6 @@ meas tran cm_final avg vcm_out from=2.3m to=2.5m
 let window = 0.01*abs(vod_final)
 let error = abs(vod - vod_final)
 let cm_error = abs(vcm_out - cm_final)
-let worst = error
 let above = cm_error > error
 let worst = above*cm_error + (1-above)*error
 meas tran settled_at when worst=$&window fall=last
