@@ -19,10 +19,15 @@ setup:
 test: setup netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-# the main job: every bench once at typical, then the results
+# the main job: every bench once at typical, then the results; a bench with a
+# missed or failed row is named at the end and makes the target fail
 typical: setup netlist rtl
-	@for bench in $(BENCHES); do signoff sim signoff/natsym.toml $$bench --corner tt || exit 1; done
-	@for bench in $(BENCHES); do cat build/signoff/natsym.sim.$$bench/spec/table.md; done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/natsym.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	for bench in $(BENCHES); do cat build/signoff/natsym.sim.$$bench/spec/table.md; done; \
+	if [ -n "$$missed" ]; then echo "benches with a missed or failed row at typical:$$missed"; exit 1; fi
 
 # the whole sign-off, every corner and the mismatch samples
 signoff: setup netlist rtl
