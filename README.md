@@ -93,7 +93,7 @@ set-up with a message).
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the leaves, compiles the sequencer, runs every bench once at the typical corner and prints the results |
+| `make typical` | netlists the leaves, compiles the sequencer, runs every bench once at the typical corner and prints the results; it ends with an error naming each bench that missed a row (noise, for now) |
 | `make test` | the same build, then the tests of the project's own measurement code |
 | `make signoff` | the whole sign-off: every bench at every corner and the mismatch samples |
 
