@@ -2,8 +2,10 @@
 .include benches/dut.inc
 .include benches/sequencer.inc
 
-* ngspice lower-cases this path, so the project folder must be lower case
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/natsym_wake.vvp"]
+* ngspice lower-cases the path in sim_args, so the compiled sequencer is named
+* relative to the working folder, which the control section moves to build/rtl
+* before the first analysis (d_cosim opens it then)
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["natsym_wake.vvp"]
 .option method=gear reltol=1e-4
 .save i(vdd) v(bias_en) v(short) v(dvdd)
 
@@ -17,6 +19,7 @@ rlt1 0 trim1 1k
 rlt0 0 trim0 1k
 
 .control
+cd $ROOT/build/rtl
 tran 1u 300u
 meas tran idd avg i(vdd) from=200u to=300u
 meas tran bias_en_v find v(bias_en) at=300u

@@ -2,8 +2,10 @@
 .include benches/dut.inc
 .include benches/sequencer.inc
 
-* ngspice lower-cases this path, so the project folder must be lower case
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/natsym_wake.vvp"]
+* ngspice lower-cases the path in sim_args, so the compiled sequencer is named
+* relative to the working folder, which the control section moves to build/rtl
+* before the first analysis (d_cosim opens it then)
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["natsym_wake.vvp"]
 .option method=gear reltol=1e-4
 * enable rises at 50 us; the control section below uses the same time
 .param tenable=50u
@@ -21,6 +23,7 @@ rlt1 0 trim1 1k
 rlt0 0 trim0 1k
 
 .control
+cd $ROOT/build/rtl
 alterparam vid=0.08
 reset
 tran 1u 2.5m

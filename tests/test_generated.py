@@ -19,3 +19,9 @@ def test_transconductor_schematics_match_their_generator(tmp_path):
     assert names, "the generator wrote nothing"
     for name in names:
         assert (tmp_path / name).read_text() == (XSCHEM / name).read_text(), name
+
+
+def test_integrator_cap_schematic_matches_its_generator(tmp_path):
+    subprocess.run([sys.executable, str(XSCHEM / "gen_integrator_cap.py"), str(tmp_path / "integrator_cap.sch")],
+                   check=True, cwd=ROOT)
+    assert (tmp_path / "integrator_cap.sch").read_text() == (XSCHEM / "integrator_cap.sch").read_text()

@@ -3,7 +3,11 @@
 
 Run from the project root: python3 xschem/gen_bias.py xschem/bias.sch xschem/bias.sym
 """
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gm_units import RES_W, CURRENT_RATIO, TAIL_SEGMENTS, TAIL_SEG_L, TAIL, LOAD_UNIT, LOAD_RES_L, junction as unit_junction  # noqa: E402
 
 RB_L = "300u"     # rppd segment length, tuned for I_1u26 = 110 nA at typical
 RB_SEGS = 8
@@ -12,12 +16,6 @@ CORE_N = 25        # core nmos units per side (I_core = I_1u26)
 K = 8
 KDET = 4
 
-# copies of the transconductor's units: the tail is 10 rppd segments in series
-# with a PMOS, the load unit a long NMOS under a cascode, both gates common
-TAIL_SEGMENTS, TAIL_SEG_W, TAIL_SEG_L = 10, "0.5e-6", "100e-6"
-TAIL_W, TAIL_L = "8u", "8u"
-LOAD_W, LOAD_L = "0.3u", "80u"
-LOAD_CASC_W, LOAD_CASC_L = "6u", "3u"
 
 PORTS = [("vdd", "inout"), ("vss", "inout"), ("bias_en", "in"), ("short", "in"),
          ("trim2", "in"), ("trim1", "in"), ("trim0", "in"), ("bias_good", "out"),
@@ -64,16 +62,11 @@ def text(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
 
-def junction(w, l):
-    return f"as={w}*0.29e-6 ad={w}*0.29e-6 ps=2*({w}+0.29e-6) pd=2*({w}+0.29e-6)"
-
-
 def num(v):
     return float(v.replace("u", "e-6"))
 
 
 def mos(kind, name, d, g, s, b, w, l, why, expr=False):
-    x, y = place()
     if expr:
         geo = (f"w=\\{{{w}\\}} l=\\{{{l}\\}} as=\\{{{w}*0.29e-6\\}} ad=\\{{{w}*0.29e-6\\}} "
                f"ps=\\{{2*({w}+0.29e-6)\\}} pd=\\{{2*({w}+0.29e-6)\\}}")
@@ -82,9 +75,14 @@ def mos(kind, name, d, g, s, b, w, l, why, expr=False):
         area = f"{wn * 0.29e-6 * 1e12:.4g}p"
         per = f"{2 * (wn + 0.29e-6) * 1e6:.4g}u"
         geo = f"w={w} l={l} as={area} ad={area} ps={per} pd={per}"
+    device(kind, name, f"{geo} ng=1", d, g, s, b, why)
+
+
+def device(kind, name, geometry, d, g, s, b, why):
+    x, y = place()
     model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
     sym = "lv_nmos.sym" if kind == "n" else "lv_pmos.sym"
-    lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} {geo} ng=1 model={model} spiceprefix=X}}")
+    lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} {geometry} model={model} spiceprefix=X}}")
     top, bot = (d, s) if kind == "n" else (s, d)
     label(x + 20, y - 30, top)
     label(x + 20, y + 30, bot)
@@ -93,13 +91,17 @@ def mos(kind, name, d, g, s, b, w, l, why, expr=False):
     text(x - 60, y + 45, why)
 
 
-def res(name, p, m, body, why):
+def rppd(name, p, m, width, length, body, why):
     x, y = place()
-    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w=1e-6 l={num(RB_L):.6g} "
+    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={width} l={length} "
                  f"model=rppd body={body} spiceprefix=X b=0 m=1}}")
     label(x, y - 30, p)
     label(x, y + 30, m)
     text(x - 60, y + 45, why)
+
+
+def res(name, p, m, body, why):
+    rppd(name, p, m, "1e-6", f"{num(RB_L):.6g}", body, why)
 
 
 def rb_chain(prefix, end, why):
@@ -109,22 +111,27 @@ def rb_chain(prefix, end, why):
         res(f"R{prefix}_{i}", a, b, "vss", why.format(i=i))
 
 
-def tail_unit(prefix, drain, gate, why):
+def unit_mos(kind, name, d, g, s, b, size, fingers, why):
+    width, length = size
+    device(kind, name, f"w={width * fingers:.4g}u l={length}u ng={fingers} {unit_junction(width, fingers)}",
+           d, g, s, b, why)
+
+
+def unit_res(name, a, b, length, why):
+    rppd(name, a, b, f"{RES_W}e-6", f"{length:.6g}e-6", "vss", why)
+
+
+def tail_unit(prefix, drain, gate, ratio, why):
     for i in range(1, TAIL_SEGMENTS + 1):
         a = "vdd" if i == 1 else f"{prefix}_r{i - 1}"
         b = f"{prefix}_r{i}"
-        x, y = place()
-        lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=R{prefix}_{i} w={TAIL_SEG_W} l={TAIL_SEG_L} "
-                     f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
-        label(x, y - 30, a)
-        label(x, y + 30, b)
-        text(x - 60, y + 45, f"tail unit segment {i} of {TAIL_SEGMENTS}")
-    mos("p", f"M{prefix}", drain, gate, f"{prefix}_r{TAIL_SEGMENTS}", "vdd", TAIL_W, TAIL_L, why)
+        unit_res(f"R{prefix}_{i}", a, b, TAIL_SEG_L / ratio, f"tail unit segment {i} of {TAIL_SEGMENTS}")
+    unit_mos("p", f"M{prefix}", drain, gate, f"{prefix}_r{TAIL_SEGMENTS}", "vdd", TAIL, 1, why)
 
 
-def load_unit(prefix, line, why):
-    mos("n", f"M{prefix}_c", line, line, f"{prefix}_m", "vss", LOAD_CASC_W, LOAD_CASC_L, why + ", cascode")
-    mos("n", f"M{prefix}_b", f"{prefix}_m", line, "vss", "vss", LOAD_W, LOAD_L, why)
+def load_diode(prefix, line, ratio, why):
+    unit_mos("n", f"M{prefix}", line, line, f"{prefix}_s", "vss", LOAD_UNIT, 5, why)
+    unit_res(f"R{prefix}", f"{prefix}_s", "vss", LOAD_RES_L / 5 / ratio, "5 load units' resistors in one: same drop")
 
 
 def cap(sym, name, a, b, attrs, why):
@@ -230,15 +237,16 @@ newrow()
 
 # bias lines
 for variant, count in UNITS.items():
-    tail_unit(f"tail_ref_{variant}", f"vbp_{variant}", f"vbp_{variant}", "diode copy of the cell tail unit")
+    ratio = CURRENT_RATIO[variant]
+    assert abs(count / UNITS["1u26"] - ratio) < 1e-9, variant
+    tail_unit(f"tail_ref_{variant}", f"vbp_{variant}", f"vbp_{variant}", ratio, "diode copy of the cell tail unit")
     mos("p", f"Mline_off_p_{variant}", f"vbp_{variant}", "en", "vdd", "vdd", "0.5u", "1u", "pulls vbp to vdd when off")
     mos("n", f"Mline_cut_{variant}", f"vbp_{variant}", "en", f"sink_{variant}c", "vss", "1u", "0.13u",
         "nmos: vbp is too low at slow for a pmos switch")
     mos("n", f"Mline_casc_{variant}", f"sink_{variant}c", "ncas", f"sink_{variant}", "vss", f"{count * 0.5}u", "2u",
         "cascode, W scaled with the unit count")
-    tail_unit(f"line_feed_{variant}", f"vbn_{variant}", f"vbp_{variant}", "tail unit feeding five load units")
-    for i in range(1, 6):
-        load_unit(f"load_ref_{variant}_{i}", f"vbn_{variant}", f"load unit {i} of 5, I/5 each")
+    tail_unit(f"line_feed_{variant}", f"vbn_{variant}", f"vbp_{variant}", ratio, "tail unit feeding five load units")
+    load_diode(f"load_ref_{variant}", f"vbn_{variant}", ratio, "diode of 5 load units, I/5 each")
     mos("n", f"Mline_off_n_{variant}", f"vbn_{variant}", "enb", "vss", "vss", "0.15u", "0.13u",
         "pulls vbn to vss when off")
     cap("sg13g2_pr/cap_cpara.sym", f"Cwire_vbp_{variant}", f"vbp_{variant}", "vss", "model=cparasitic C=100f spiceprefix=X",

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname rscale=@rscale"
-template="name=xcore rscale=1 lseg=64.8e-6 lfix=70e-6"
+format="@name @pinlist @symname rscale=@rscale iscale=@iscale"
+template="name=xcore rscale=1 iscale=1 lseg=55.6e-6 lfix=53e-6"
 }
 V {}
 S {}

@@ -1,0 +1,36 @@
+"""Device units that the transconductor and the bias lines share.
+
+The bias lines copy these units, so a size changed here moves both schematics.
+Lengths and widths in um.
+"""
+
+RES_W = 0.5
+
+# bias current of each variant over the unit cell's; the tail and load
+# resistors of a variant are shortened by it so that every variant keeps the
+# same drops
+CURRENT_RATIO = {"1u26": 1, "2u33": 1.84, "0u96": 0.76}
+
+# tail drop near 0.09 V, which leaves 50 mV of saturation margin at slow with fast passives;
+# 14/14 keeps the bias lines settling within about 135 us at slow and the tail flicker small
+TAIL_SEGMENTS, TAIL_SEG_L = 10, 110
+TAIL = (14, 14)
+
+# load drop about 0.17 V at 70 C, the most that fast at 1.08 V leaves room for
+LOAD_UNIT = (3, 80)
+LOAD_RES_L = 11650
+
+
+def junction(width, fingers):
+    # the kit's own diffusion estimate for a fingered device (z1 outer, z2 shared)
+    z1, z2 = 0.34, 0.38
+    n = fingers
+    if n % 2:
+        area_s = area_d = width * (z1 + (n - 1) / 2 * z2)
+        per_s = per_d = 2 * (width * ((n - 1) / 2 + 1) + z1 + (n - 1) / 2 * z2)
+    else:
+        area_s = width * (2 * z1 + (n - 2) / 2 * z2)
+        area_d = width * z2 / 2 * n
+        per_s = 2 * (width * (2 + (n - 2) / 2) + 2 * z1 + (n - 2) / 2 * z2)
+        per_d = (width + z2) * n
+    return (f"as={area_s:.4g}p ad={area_d:.4g}p ps={per_s:.4g}u pd={per_d:.4g}u")
