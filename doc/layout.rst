@@ -1,0 +1,229 @@
+Layout of biquad1
+=================
+
+Biquad1 is drawn by ``layout/biquad1.tcl`` in Magic with the PDK's device
+generators and via procedures, and ``make layout`` writes
+``build/layout/biquad1.gds``. ``layout/extblock.py`` then adds EXTBlock over
+every rppd, because Magic's GDS output leaves that layer out and the
+extraction would otherwise see no resistor. ``make plot`` redraws
+``doc/biquad1.png`` from the GDS with ``layout/plot.py``.
+
+Floorplan
+---------
+
+The capacitor array sits at the top, the two node shorts under it, and the
+four transconductors (xgin, xdamp, xgint, xgfb from the top) under those.
+Every block is centred on one vertical axis. The static lines (vdd, vss, vcm,
+the bias lines, the trim lines, shorten and precharge) run down the axis on
+Metal4, mirror-symmetric about it. The node trunks run beside them on
+TopMetal1, x1 at 8 um and x2 at 12 um on either side, p halves on the left.
+
+The cell is 595 x 1732 um (1,031,500 um2, ``biquad1.area_um2`` of the sign-off run). Each ``gm_1u26`` is 595 x 375 um
+and ``gm_2u33`` is 595 x 293 um. The NMOS row with its 80 um load fingers sets
+the width, and the load resistor bank and the 47 um pair set most of the
+height of each transconductor.
+
+.. image:: biquad1.png
+   :width: 300
+
+Capacitor array
+---------------
+
+The array holds the 128 units of x1 and x2, each a cap_cmim of exactly
+28.8 x 28.8 um as in ``integrator_cap``, in 8 rows of 16. The p and n halves
+alternate along every row and column, and the rows run x1, x1, x2, x2, x2,
+x2, x1, x1 from the bottom, so both nodes have their centroid at the centre of
+the array. Each pair of rows shares a channel that carries the bus pair of its
+node on TopMetal2, and every unit reaches its bus through one TopMetal1 stub
+and one TopVia2. A stub either ends on the nearer bus or passes under the
+other bus to the farther one, and in every channel each half has 8 stubs of
+each kind from each row, so both halves carry the same set of stubs. The pair
+crosses over at the axis, where it meets the trunks, and one bus passes the
+crossing on TopMetal1. The bus that takes TopMetal1 is p in one channel of a
+node and n in the other. The bottom plates sit on one Metal5 plane on vss,
+narrower than 30 um wherever no MIM covers it so that no slit is needed.
+
+A ring of 3 um wide MIM strips with both plates on vss surrounds the array.
+The PDK recommends at most 174,800 um2 of MIM per chip (MIM.gR). Biquad1 uses
+63% of that. Biquad2, still schematic, needs the same again, so the whole
+filter would use 220,700 um2 and exceed the recommendation by 26%. MIM.gR is
+not met for the whole filter.
+
+======================= ========== ============
+MIM                      um2        of MIM.gR
+======================= ========== ============
+128 units of biquad1     106,168    61%
+dummy ring of biquad1    4,183      2%
+biquad1                  110,352    63%
+whole filter, estimated  220,700    126%
+======================= ========== ============
+
+Transconductors
+---------------
+
+``gm_1u26`` and ``gm_2u33`` are each drawn once as a cell and placed four
+times in all. Every size comes from one table at the top of the script
+(``gm_sizes``), which follows the schematic typed out by
+``xschem/gen_gm_cell.py`` and ``xschem/gm_units.py``. The ``variants`` table
+gives each cell's scales: the degeneration bars are multiplied by ``rscale``
+and the tail and load bars are divided by ``iscale`` (1 and 1 for
+``gm_1u26``, 0.47 and 1.84 for ``gm_2u33``).
+
+================================== ========================= ==================================
+Device                             Schematic (um)            Drawn
+================================== ========================= ==================================
+Mpair_p, Mpair_n                   PMOS 47/19, 1 finger      one device in its own well
+Mtail, Mdda_bias                   PMOS 14/14                one device each
+tail and DDA tail resistors        10 x 110 / iscale         10 bars in one bank
+Mdda_inp, Mdda_refp and siblings   PMOS 4/4                  one device each, in the DDA's well
+fixed degeneration                 5 x 53 x rscale           5 bars
+trim degeneration (b2, b1, b0)     8, 4, 2 x 55.6 x rscale   14 bars in one bank
+trim switches                      PMOS 4/0.5, NMOS 2/0.5    one device each
+Mload                              NMOS 4 x 3/80             4 stacked single-finger devices
+Rload                              2912.5 / iscale           25 bars of 116.5 / iscale
+Mloadc                             NMOS 1 x 3/80             1 device
+Rloadc                             11650 / iscale            100 bars of 116.5 / iscale
+Mdda_dio_c, Mdda_dio_s             NMOS 5 x 3/80             5 stacked single-finger devices
+Rdda_dio_c, Rdda_dio_s             2330 / iscale             20 bars of 116.5 / iscale
+================================== ========================= ==================================
+
+Every rppd is 0.5 um wide. Each cell is mirror-symmetric about the axis, with
+the p half on the left and the n half mirrored on the right. The rows from
+the top are the PMOS on vdd (tails, DDA tails, trim switches), the rppd row
+(the tail chains in one bank and the load resistors in another), the pair and
+the DDA pair, the degeneration banks, and the NMOS (trim switches and the load
+fingers stacked in columns). Every rppd bank ends in a shorted dummy bar on
+vss at each side. Each device terminal drops on Metal2 to a Metal3 rail in
+the channel next to its row, and a net that uses several channels is joined
+by a Metal4 spine beside the axis.
+
+The well of the PMOS row, the well of each pair device (on its source) and
+the well of each DDA pair (on its tail node) are each closed by a ring of n
+ties. Strips above and below alone left the middle of the 47 um pair and the
+lower edge of the tails (then 20 um wide) more than 20 um from a tie, which the PDK's
+deck flags as LU.a. The NMOS row carries a substrate tie row under it for
+LU.b.
+
+A long resistor is drawn as a chain of equal bars in series. The sign-off's
+LVS merges series resistors and parallel devices before it compares sizes,
+so each chain matches the schematic's single rppd, and the stacked fingers
+match the schematic's fingered device. Bars are rounded to the 5 nm grid. In
+``gm_1u26`` every chain has exactly its schematic length. In ``gm_2u33`` the
+scaled bars are rounded, and the chains come out short by at most 0.008%:
+
+=========================== =============== ========================
+Resistor of gm_2u33          Schematic (um)  Drawn (um)
+=========================== =============== ========================
+tail, each chain             597.83         10 x 59.785 = 597.85
+Rload                        1582.88        25 x 63.315 = 1582.875
+Rloadc                       6331.52        100 x 63.315 = 6331.5
+Rdda_dio_c, Rdda_dio_s       1266.30        20 x 63.315 = 1266.3
+fixed degeneration           124.55         5 x 24.91 = 124.55
+trim bit 2                   209.056        8 x 26.13 = 209.04
+trim bit 1                   104.528        4 x 26.13 = 104.52
+trim bit 0                   52.264         2 x 26.13 = 52.26
+=========================== =============== ========================
+
+Probed inner nets
+-----------------
+
+The ``response`` and ``mismatch`` benches read the inner nets sp, sn, ts_p,
+ts_n, lf_p, lf_n, lc_p and lc_n of every transconductor by name, through
+``tools/inner_nets.py``. The sign-off names an extracted net after its
+schematic net only where LVS matches it to exactly one, and xgin and xgfb are
+identical cells, so their inner nets came out unnamed. Each of these nets of
+each cell therefore carries a label in the top cell, on its first Metal3
+rail, with the name that the flat extracted netlist uses (``xgin_xcore_lf_p``
+for ``xgin.xcore.lf_p``). Labels inside the transconductor cells would not
+help, because the sign-off keeps only the labels of the top cell. LVS does not
+check these labels. In the extraction of this layout, every labelled net
+connects to the devices of its own cell (each lf net to four load fingers, each
+lc net to the CMFB finger, each s net to its pair and each ts net to its tail,
+with the drains on that cell's own outputs).
+
+Results
+-------
+
+``signoff run signoff/biquad1.toml`` ends SIGNOFF PASS: no DRC error in the
+PDK's KLayout deck, LVS matched, and every row met. Every figure in this
+section comes from the extracted layout.
+
+=========================== ============ ========== ========== ==========
+Row                          Limit        tt         slow       fast
+=========================== ============ ========== ========== ==========
+cmrr_5khz_block (dB)         at least 50  79.20      78.42      80.33
+imbalance_block (%)          at most 0.2  0.0018
+lub_margin (um)              at least 0   0.22
+lub_violations               at most 0    0
+metal_space_margin (um)      at least 0   0.16
+metal_space_violations       at most 0    0
+=========================== ============ ========== ========== ==========
+
+``imbalance_block`` comes from the ``capsym`` bench, which runs
+``tools/capsym.py`` on the extracted netlist. The worst node is x2 (0.0018%)
+and x1 reads 0.0014%. The rules figures come from the ``rules`` bench, which
+runs ``tools/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
+nearest substrate tie, and the closest space beside a wide line is on Metal4
+(M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
+corner, so they are given once.
+
+``tools/rules.py`` measures LU.b on every part of each N+ area, which is
+stricter than the PDK's deck, where one part within reach clears the area.
+On this layout both find no violation, and the deck and the script disagree on
+no shape. The script does not measure LU.a, which only the deck checks.
+
+The extracted wiring capacitance is the same at every corner, and the MIM
+follows its own corner (cap_cmim typical at tt, wcs at slow, bcs at fast).
+The node capacitances below are those that the ``capsym`` bench of
+``signoff run signoff/biquad1.toml`` printed from the extracted netlist, with
+the MIM at its typical value.
+
+======= ============ ==============
+Half     wiring (fF)  total (pF)
+======= ============ ==============
+x1p      1231.32      41.1919
+x1n      1230.81      41.1914
+outp     976.04       40.9366
+outn     976.72       40.9373
+======= ============ ==============
+
+The halves of x1 differ by 0.52 fF and those of x2 by 0.68 fF.  Part of the
+wiring lies between the two halves of a node and between x1 and x2 of the
+same side, mostly along the trunks.
+
+Whole filter with the extracted biquad1
+---------------------------------------
+
+These runs of ``signoff/natsym.toml`` simulate the whole filter with the
+extracted biquad1 in place of its SPICE, and biquad2 and the bias block from
+their schematics. ``signoff sim`` labels their rows "met on the schematic"
+because of the schematic blocks, although each run's netlist holds the
+extracted biquad1.
+
+================================ ========== ========== ==========
+``response``                      tt         slow       fast
+================================ ========== ========== ==========
+f3db_mid_khz (kHz)                5.184      4.325      6.489
+shape_error_db (dB)               0.103      0.129      0.122
+pair_saturation_margin_mv (mV)    198.3      257.8      131.1
+load_saturation_margin_mv (mV)    90.6       102.5      54.9
+tail_saturation_margin_mv (mV)    232.7      63.2       396.0
+================================ ========== ========== ==========
+
+These come from ``signoff sim signoff/natsym.toml response --corner
+tt,slow,fast`` on the present layout. The whole filter's other rows, with the
+extracted biquad1, are in the README's results table, from the last sign-off
+run.
+
+Planted fault
+-------------
+
+``tests/faults/x1n_trunk_strap.patch`` draws a Metal4 strap under the x1n
+trunk alone, from the bottom transconductor up to the node shorts. The strap
+is on the trunk's own net, so DRC and LVS still pass, but x1n carries
+more wiring than x1p (about 0.25 pF). On a copy with the patch applied and the tails still
+20/20 um, ``signoff sim signoff/biquad1.toml block`` gave cmrr_5khz_block
+72.3 dB at slow, which still meets its row. In the fault check of
+``signoff run signoff/biquad1.toml`` on the present layout, ``capsym`` read
+0.62% on the patched copy, which fails ``imbalance_block``, and the run
+reports the fault caught.
