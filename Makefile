@@ -6,22 +6,22 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl test typical signoff clean
+.PHONY: all setup netlist rtl layout plot test typical signoff crossings clean
 
-BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup
+BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart
 
-all: netlist rtl
+all: netlist rtl layout
 
 setup:
 	bash tools/setup.sh
 
 # the tests: the Python measurements' own tests on a fresh build
-test: setup netlist rtl
+test: setup netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # the main job: every bench once at typical, then the results; a bench with a
 # missed or failed row is named at the end and makes the target fail
-typical: setup netlist rtl
+typical: setup netlist rtl layout
 	@missed=""; \
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/natsym.toml $$bench --corner tt || missed="$$missed $$bench"; \
@@ -30,8 +30,13 @@ typical: setup netlist rtl
 	if [ -n "$$missed" ]; then echo "benches with a missed or failed row at typical:$$missed"; exit 1; fi
 
 # the whole sign-off, every corner and the mismatch samples
-signoff: setup netlist rtl
+signoff: setup netlist rtl layout
 	signoff run signoff/natsym.toml
+
+# every bench of the whole filter at the crossings of the specification's
+# ranges, outside the sign-off; writes doc/crossings.rst
+crossings: setup netlist rtl layout
+	$(PYTHON) tools/crossings.py
 
 netlist: $(NETLISTS)
 
@@ -42,7 +47,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | buil
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
 	@test -s $@
 
-build/netlist build/rtl:
+layout: build/layout/biquad1.gds build/lvs/biquad1.spice
+
+build/layout/biquad1.gds: layout/biquad1.tcl layout/extblock.py | build/layout
+	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/biquad1.tcl </dev/null
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
+
+# the schematic that LVS compares with: biquad1 over its leaf netlists
+build/lvs/biquad1.spice: spice/biquad1.spice $(NETLISTS) | build/lvs
+	{ cat spice/biquad1.spice build/netlist/gm_1u26.spice; \
+	  sed -n '/^.subckt gm_2u33/,/^.ends/p' build/netlist/gm_2u33.spice; \
+	  cat build/netlist/integrator_cap.spice build/netlist/node_short.spice; } > $@
+
+build/netlist build/rtl build/layout build/lvs:
 	mkdir -p $@ $(HOME)/.xschem
 
 clean:
@@ -52,3 +70,7 @@ rtl: build/rtl/natsym_wake.vvp
 
 build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the picture in doc/, remade by hand after a layout change
+plot: build/layout/biquad1.gds
+	$${PYTHON_EXE:-python3} layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad1.png 600

@@ -26,9 +26,13 @@ def main(argv):
     for entry in values:
         rows.setdefault(entry["row"], []).append(entry)
     lines = [BEGIN, "",
-             f"From `{label}` on commit {commit}. Every figure comes from the transistor "
-             "schematic (no layout is drawn yet); mismatch rows run 30 fixed-seed samples "
-             "at typical, whose range is given.", "", table, "",
+             f"From `{label}` on commit {commit}. The whole filter's benches simulate "
+             "biquad1 as extracted from its layout (capacitance only) beside the schematics "
+             "of biquad2 and the bias block. signoff labels a figure \"on the schematic\" "
+             "whenever any block of its run comes from a schematic, so every row of the whole "
+             "filter carries that label and the Source column repeats it, except capsym's figure "
+             "(\"configured\": a command bench on the extracted biquad1). Mismatch rows run 30 fixed-seed samples, whose range "
+             "is given.", "", table, "",
              "Figures per corner:", "",
              "| Row | " + " | ".join(corners) + " | Unit | Source |",
              "|---|" + "---|" * len(corners) + "---|---|"]
@@ -44,6 +48,10 @@ def main(argv):
             else:
                 cells.append("")
         lines.append(f"| {row} | " + " | ".join(cells) + f" | {entries[0]['unit']} | {entries[0]['netlist']} |")
+    block = run.parent / "biquad1" / "spec"
+    if (block / "table.md").exists():
+        lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its extracted layout:", "",
+                  (block / "table.md").read_text().strip()]
     lines += ["", END]
 
     readme = ROOT / "README.md"

@@ -4,7 +4,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem iverilog vvp signoff; do
+for tool in ngspice xschem iverilog vvp magic klayout signoff; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -23,4 +23,9 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
+
+# the layout's GDS step runs KLayout's Python module from PYTHON_EXE where the
+# image sets it
+"${PYTHON_EXE:-python3}" -c "import klayout.db" || { echo "setup: no klayout module in ${PYTHON_EXE:-python3}" >&2; exit 1; }
 mkdir -p "$HOME/.xschem"
