@@ -132,3 +132,123 @@ Minor findings
        DDA's linear range.
      - Claim removed; a matched DDA shows no such error.
      - none needed
+
+Third review, after the first cut
+---------------------------------
+
+The first cut's noise terms, trim codes, loop gains and wake-up waveforms were
+read against the plan, and the revised plan was read once more against the
+specification. Each case below was worked with section transfer functions
+computed from the measured cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Biquad2 damped its first integrator, so noise injected at its output
+       node reached the input with a gain of 1/Q. Biquad1's second
+       integrator gave 29% of the noise power and its damping cell 16%.
+     - serious
+     - Biquad2's damping cell sits on x4, which keeps the transfer and
+       puts at most 1.02 times the input on x3. The gate loads of x3 and x4
+       are equalised so that Q2 holds.
+     - ``noise``, ``response`` (response_shape) and ``stability`` at every
+       corner.
+   * - R3.2
+     - The first cut missed noise by 11 to 20%: 66.8 uVrms at typical and
+       71.7 uVrms at slow. The excess was the loads (21% of the power), the
+       tails (10%) and flicker (31%).
+     - serious
+     - Loads and tails spend their headroom as rppd drop under the MOS, and
+       the pairs grow in gate area within the gate-capacitance budget.
+     - ``noise`` at every corner and at the crossings, with the shares of
+       pairs, resistors, tails, loads and flicker printed.
+   * - R3.3
+     - Mid code landed at 4.13 kHz at slow and 6.27 kHz at fast, so slow
+       used code 2 and fast code 7 with 7% of range to spare, and a fast
+       crossing could run out of range.
+     - serious
+     - Code 4 is re-centred on the redesigned cells, and the trim bench
+       reports the best code, the range left beyond it and the step beside
+       it.
+     - ``trim`` (f3db_trimmed) at every corner, and at the crossings through
+       ``make crossings``.
+   * - R3.4
+     - At the hot crossing (ss, wcs passives, 70 C, 1.08 V) noise at mid code
+       is 14% above the slow corner, and the old budget reached 60.2 to
+       60.7 uVrms there.
+     - serious
+     - Tails and loads budgeted at 0.55 of the floor's power, flicker at
+       12 uVrms, and code 4 placed between 5.0 and 5.15 kHz at typical.
+     - ``noise`` at the slow and hot crossing, recorded by ``make
+       crossings``.
+   * - R3.5
+     - The constant-gm bias makes every current proportional to absolute
+       temperature over an rppd, so a load's rppd drop is 1.26 times larger
+       at 70 C than at 0 C. A load filled at slow leaves 31 mV for its MOS at
+       70 C, and the node loss then ruins response_shape.
+     - serious
+     - The loads' rppd drop is at most about 0.17 V at 70 C, and the tails
+       are checked at ss, 70 C and 1.08 V.
+     - ``response`` prints the least saturation margin of the pairs, loads
+       and tails at full scale, from net voltages, at every corner and at
+       the hot crossings.
+   * - R3.6
+     - Widening the pair at L = 8 um for flicker lowers its source-gate
+       voltage, and so its source-drain margin, by about 52 mV at ff and
+       70 C, leaving about 33 mV.
+     - serious
+     - The pair grows in W and L together, near W/L of 2.5.
+     - ``response`` prints the pairs' margin at fast and at the fast, hot,
+       low-supply crossing.
+
+Minor findings of the third review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The node loss was stated both per node and per cell, which disagree
+       on x1.
+     - One rule per node: the loss on every node stays below 1% of G.
+     - ``response`` (response_shape) at every corner.
+   * - Q2 follows the square root of the capacitance ratio of x4 and x3, and
+       x4 now carries more gates and the output load.
+     - The gate loads of x3 and x4 are equalised.
+     - ``response`` (response_shape) at every corner.
+   * - A MOS in strong inversion has V_eff of 0.75 V_ov, not 1.5 V_ov.
+     - Favours rppd drop further; no change beyond R3.2.
+     - ``noise`` shares.
+   * - The plan still said x2 and x4 slew to vcm after the shorts open.
+     - Replaced: the node shorts hold every node at vcm while short and
+       bias_en are high.
+     - ``wakeup`` (shorts_open_at_vcm).
+   * - Signoff renumbers the devices of an extracted netlist, so device
+       probes would void the runs once biquad1 is extracted.
+     - The response and mismatch benches take the saturation margins and
+       the CMFB load shares from net voltages through ``tools/inner_nets.py``,
+       which finds each net under its schematic name or its flat extracted
+       name, and the layout labels every probed inner net in the top cell.
+       The noise shares are read by instance name and are meaningful on the
+       schematic only, which the noise bench says.
+     - ``response``, ``mismatch`` and ``noise`` with the extracted biquad1
+       in the sign-off run, and the pytest cases of ``inner_nets``.
+   * - Magic's cap_cmim generator stops at 30 um a side, so the first cut's
+       40.8 um units could not be drawn.
+     - 32 units of 28.8 um per node half, in the schematic and the layout.
+     - LVS of biquad1.
+   * - 64 full-size dummies would take the MIM area to 95% of the kit's
+       recommended per-chip total (MIM.gR).
+     - The dummy ring is made of narrow MIM strips, and the datasheet states
+       the MIM area against the rule.
+     - The datasheet, which is not written yet and stands in the pending
+       list.

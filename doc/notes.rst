@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a failure met while building the first cut, its cause and
-its fix. Figures are from the schematic unless a note says otherwise, and name
+Each note records a failure met while building the filter, its cause and its
+fix. Figures are from the schematic unless a note says otherwise, and name
 the bench that made them.
 
 Mid code landed at 5.32 kHz
@@ -54,20 +54,92 @@ model card in ``benches/sequencer.inc``, ngspice looked for a file named
 ``$root/build/...``, printed a warning and left every sequencer output at 0,
 so short was low in the power-down bench. The model card now sits in each
 deck that uses the sequencer, and ``powerdown`` stops with an error when short
-is not high. ngspice lower-cases the path in ``sim_args``, so the project must
-sit in a folder whose path is lower case.
+is not high.
+
+ngspice also lower-cases the path in ``sim_args``, so a checkout whose path
+held capitals could not load the sequencer. The model card now names the
+compiled sequencer relative to the working folder, and the control section of
+``wakeup`` and ``powerdown`` moves to ``build/rtl`` before the first analysis,
+when d_cosim opens it. ``powerdown`` at fast, run from a clone under a path
+with capitals, found short high and 28.1 nA.
 
 Transconductor noise above its budget
 -------------------------------------
 
 The first cut of the transconductor gives 1.56 times the ideal floor of one
-cell at 1 kHz (cell testbench at tt, ideal bias), against the 1.3 of the
-budget, and the whole filter gives 66.8 uVrms at typical (``noise``, tt)
-against the specification's 60 uVrms. Flicker is 31% of the noise power, about
-37 uVrms against a flicker budget of 15 uVrms; the pairs (160 um^2 each) give
-most of it, then the tails and the loads. The row stays on the pending list
-with its figure; the next step is larger pair and load gates and more tail
-degeneration, within the headroom that ``response`` reports.
+cell at 1 kHz (cell testbench at tt, ideal bias), and the whole filter gives
+66.8 uVrms at typical, 71.7 at slow and 65.4 at fast (``noise``, schematic)
+against the specification's 60 uVrms. Flicker is 31% of the noise power and
+the tails and loads add 31% more white noise. The cause is that the loads and
+tails spent their headroom as MOS overdrive, and the pairs (160 um^2 each) were
+small. Four attempts followed, each run with ``signoff sim ... --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - noise tt / slow / fast (uVrms)
+     - What stopped it
+   * - 1
+     - biquad2's damping moved to x4, pair 50/20, tail 40/40 over 10 x 120 um
+       rppd, load units 3/80 each over 11.65 mm rppd
+     - 48.5 at tt, flicker 11.3
+     - pair gates about 4.2 pF on x1 after bootstrapping (10.5% of 40 pF)
+   * - 2
+     - pair 40/16, tail 20/20 over 10 x 150 um
+     - 48.3 / 51.7 / 46.9, flicker 14.1 at tt
+     - mid code at 5.31 kHz at tt, tail margin 43 mV at slow
+   * - 3
+     - pair 47/19, mid code re-centred (fixed segment 59 um)
+     - 48.7 / 52.3 / 47.0; 60.0 at slow and 70 C with 120 um tail segments
+     - tail margin 43 mV at slow with 150 um segments, and the hot crossing
+       at the row's limit with 120 um
+   * - 4
+     - tail segments 130 um, fixed segment 53 um so that mid code sits near
+       5.2 kHz on the schematic and near 5.1 kHz once the drawn biquad1 adds
+       its wiring
+     - 47.8 / 51.2 / 46.4, 58.1 at slow and 70 C
+     - bias_good 244 us after enable at slow, against 250
+   * - 5
+     - tails 14/14 instead of 20/20
+     - 47.9 at tt, 58.3 at slow and 70 C
+     - tail margin 45.3 mV at ss with bcs passives, 1.08 V and 0 C
+       (``make crossings`` on the extracted biquad1)
+   * - 6
+     - tail segments 110 um
+     - 59.2 at slow and 70 C on the extracted biquad1, tail margin 55.6 mV
+       at ss with bcs passives
+     - met
+
+Attempt 6 is the design. Its pair gates load x1 with about 3.7 pF (cgg of the
+op point times Gm/gm, which is the part the source does not follow), 9.2% of
+the node. Its flicker is 13.4 uVrms at typical, over the 12 uVrms of the
+plan's budget, because a larger pair pushes the gate load over its own budget
+and smaller tails settle the bias lines too slowly. The load drop was not raised further: a 12.5 mm load resistor gave
+57.8 uVrms at the hot crossing but left 44.7 mV of load margin at fast and
+1.08 V.
+
+Bias lines slowed by the larger tails
+-------------------------------------
+
+With 20/20 um tails the vbp line of the unit cells carries the gates of 24
+tails and DDA tails, about 150 pF, charged by a reference current of about
+100 nA. ``startup`` at slow then measured the line within 5 mV of its final
+value 244 us after enable, against the 250 us of bias_startup (53 us in the
+first cut). Tails of 14/14 um halve that load: 130 us at slow, at the cost of
+0.4 uVrms of noise at the hot crossing. Tails of 10/10 um gave 77 us but
+58.7 uVrms there, because the tails' flicker grows as their area shrinks.
+
+Fingered load units with a resistor each
+----------------------------------------
+
+The first noise redesign gave every 3/80 um load finger its own 11.65 mm rppd
+in parallel with the others, which set the right drop but needed about 233 mm
+of rppd per transconductor. The fingers of one device share one source, so
+one resistor of the parallel value gives the same drop and the same noise.
+The load (four fingers), the CMFB load (one) and each DDA diode (five) now
+have one rppd each, 34 mm per transconductor in all, and the bias lines follow.
 
 Degeneration not scaled by the current ratio
 --------------------------------------------
@@ -76,7 +148,10 @@ With the degeneration scaled by exactly 1/1.85 and 1/0.76, gm_2u33 came out at
 1.745 times the unit cell instead of 1.85, because the pair's gm does not
 follow its current exactly at these levels, so Q1 would have been 6% high.
 The variants' scale factors were set from the cell testbench instead (0.4803
-and 1.362), which puts the ratios within 1%.
+and 1.362), which puts the ratios within 1%. After the noise redesign they were
+set again from the whole filter's shape, by sweeping both in the ``response``
+deck at typical: 0.47 and 1.26 give 0.13 dB of shape error, where the old
+factors gave 0.72 dB.
 
 Operating point in a starved bias state
 ---------------------------------------
@@ -121,3 +196,30 @@ and ngspice falls back to a transient operating point in the ``wakeup`` and
 ``startup`` benches (the sign-off notes it). The nodes then sit where leakage
 puts them, as on silicon; the precharge switches bring them to vcm once
 bias_en rises, and ``wakeup`` checks that with the ``shorts_open_at_vcm`` row.
+
+Inner nets unnamed in the extracted biquad1
+-------------------------------------------
+
+The first runs of the whole filter on the extracted biquad1 voided
+``response`` and ``mismatch``: the benches probed the transconductors' inner
+nets by their schematic names, and the sign-off keeps only the top cell's
+labels and names a net only where LVS matches it to exactly one schematic net.
+xgin and xgfb are identical cells, so their inner nets came out unnamed, and
+the post script stopped on "no vector for net xdut.xbq1.xgin.xcore.lf_p". The
+benches now save every node and ``tools/inner_nets.py`` finds each net under
+its schematic name or its flat extracted name, and the layout labels every
+probed inner net in the top cell (``xgin_xcore_lf_p`` and so on). The
+saturation margins and load shares come from net voltages only, never from
+device probes, which the extraction renumbers.
+
+Mid code above the planned window after extraction
+--------------------------------------------------
+
+The plan places code 4 between 5.0 and 5.15 kHz at typical. The schematic puts
+it at 5.26 kHz and the extracted biquad1 at 5.18 kHz (``response``, tt), 0.6%
+above the window, because the fixed degeneration was set for the noise at the
+slow and hot crossing (59.2 uVrms there on the extracted biquad1), and the
+drawn wiring lowered the corner by 1.4%, less than the 3% allowed for. The trim
+still lands every corner and crossing inside 4.7 to 5.3 kHz, but the fast
+corner uses code 7 with no range left beyond it (5.17 kHz at fast and 1.08 V),
+so no code is left for a process beyond the kit's fast corner.
