@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import capsym  # noqa: E402
+from script_run import figures, run_script  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "tools" / "capsym.py"
@@ -37,13 +37,7 @@ def write(tmp_path, text, name="biquad1.spice"):
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, check=False)
-
-
-def figures(stdout):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+    return run_script(SCRIPT, *arguments)
 
 
 def test_known_netlist():

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import rules  # noqa: E402
+from script_run import figures, run_script  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "rules.py"
 ACTIV, PSD, NWELL, METAL1, METAL3, TOPMETAL2 = (1, 0), (14, 0), (31, 0), (8, 0), (30, 0), (134, 0)
@@ -25,13 +25,7 @@ def gds(tmp_path, boxes, cell="biquad1"):
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, check=False)
-
-
-def figures(stdout):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+    return run_script(SCRIPT, *arguments)
 
 
 def nplus(x, y, size=1.0):
