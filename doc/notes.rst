@@ -72,7 +72,8 @@ cell at 1 kHz (cell testbench at tt, ideal bias), and the whole filter gives
 against the specification's 60 uVrms. Flicker is 31% of the noise power and
 the tails and loads add 31% more white noise. The cause is that the loads and
 tails spent their headroom as MOS overdrive, and the pairs (160 um^2 each) were
-small. Four attempts followed, each run with ``signoff sim ... --schematic``:
+small. Six attempts followed, attempts 1 to 4 run with ``signoff sim ...
+--schematic`` and attempts 5 and 6 on the extracted biquad1:
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +117,9 @@ Attempt 6 is the design. Its pair gates load x1 with about 3.7 pF (cgg of the
 op point times Gm/gm, which is the part the source does not follow), 9.2% of
 the node. Its flicker is 13.4 uVrms at typical, over the 12 uVrms of the
 plan's budget, because a larger pair pushes the gate load over its own budget
-and smaller tails settle the bias lines too slowly. The load drop was not raised further: a 12.5 mm load resistor gave
-57.8 uVrms at the hot crossing but left 44.7 mV of load margin at fast and
-1.08 V.
+and smaller tails settle the bias lines too slowly. The load drop was not
+raised further: a 12.5 mm load resistor gave 57.8 uVrms at the hot crossing
+but left 44.7 mV of load margin at fast and 1.08 V.
 
 Bias lines slowed by the larger tails
 -------------------------------------
