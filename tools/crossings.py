@@ -165,14 +165,14 @@ def main(argv=None):
     unknown = [bench for bench in args.benches if bench not in BENCHES]
     if unknown:
         parser.error(f"unknown benches: {unknown}")
+    if args.from_logs and not args.commit:
+        parser.error("--from-logs needs the --commit of the logged run")
     log_folder = ROOT / "build" / "crossings"
     log_folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(lambda bench: run_bench(bench, log_folder, args.from_logs), args.benches))
     for bench in BENCHES:
         results.setdefault(bench, {name: CrossingError("not run") for name, *_ in CROSSINGS})
-    if args.from_logs and not args.commit:
-        parser.error("--from-logs needs the --commit of the logged run")
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                            text=True).stdout.strip() or "unknown"
     limited = own_corners([ROOT / "signoff" / "natsym.limits.toml", ROOT / "signoff" / "natsym.toml"])
