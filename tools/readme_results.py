@@ -18,7 +18,9 @@ def main(argv):
     if not values:
         raise SystemExit(f"no figures in {run / 'spec' / 'values.csv'}")
     label = argv[2] if len(argv) > 2 else "signoff run signoff/natsym.toml"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    # the commit of the checkout that made the run, which is not this one when
+    # the run comes from a fresh clone
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run,
                             capture_output=True, text=True).stdout.strip() or "unknown"
 
     corners = ["tt", "slow", "fast"]
@@ -48,10 +50,13 @@ def main(argv):
             else:
                 cells.append("")
         lines.append(f"| {row} | " + " | ".join(cells) + f" | {entries[0]['unit']} | {entries[0]['netlist']} |")
-    block = run.parent / "biquad1" / "spec"
-    if (block / "table.md").exists():
-        lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its extracted layout:", "",
-                  (block / "table.md").read_text().strip()]
+    # biquad1's own configuration runs beside the whole filter's in CI, so its
+    # table must be there: a README without it would drop its rows unseen
+    block = run.parent / "biquad1" / "spec" / "table.md"
+    if not block.exists():
+        raise SystemExit(f"no {block}: run signoff/biquad1.toml beside signoff/natsym.toml")
+    lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its extracted layout:", "",
+              block.read_text().strip()]
     lines += ["", END]
 
     readme = ROOT / "README.md"
