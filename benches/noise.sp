@@ -15,5 +15,9 @@ setplot noise2
 let noise_uvrms = 1e6*inoise_total
 echo "noise_uvrms = $&noise_uvrms"
 print all > noise_terms.txt
+
+* input-referred density for the datasheet
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -3,8 +3,8 @@
 .include benches/sequencer.inc
 
 * ngspice lower-cases the path in sim_args, so the compiled sequencer is named
-* relative to the working folder, which the control section moves to build/rtl
-* before the first analysis (d_cosim opens it then)
+* relative to the run folder, where the control section links it before the
+* first analysis (d_cosim opens it then)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["natsym_wake.vvp"]
 .option method=gear reltol=1e-4
 * enable rises at 50 us; the control section below uses the same time
@@ -23,7 +23,7 @@ rlt1 0 trim1 1k
 rlt0 0 trim0 1k
 
 .control
-cd $ROOT/build/rtl
+shell ln -sf $ROOT/build/rtl/natsym_wake.vvp natsym_wake.vvp
 alterparam vid=0.08
 reset
 tran 1u 2.5m
@@ -88,5 +88,9 @@ echo "vcm_out_final_mv = $&settle_cm_mv"
 meas tran idd avg i(vdd) from=2.3m to=2.5m
 let power_uw = -1e6*idd*v(vdd)[0]
 echo "power_uw = $&power_uw"
+
+* waveforms for the datasheet
+let vod_mv = 1000*vod
+wrdata wakeup_wave.txt vod_mv v(short) v(ready) v(bias_good)
 .endc
 .end
