@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl layout plot test typical signoff crossings clean
+.PHONY: all setup netlist rtl logic layout plot test typical signoff crossings clean
 
 BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart
 
@@ -70,6 +70,10 @@ rtl: build/rtl/natsym_wake.vvp
 
 build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the sequencer's self-checking bench and reset test, logs in build/logic
+logic:
+	$(PYTHON) tools/logic.py
 
 # the picture in doc/, remade by hand after a layout change
 plot: build/layout/biquad1.gds
