@@ -12,7 +12,7 @@ both differential halves carry identical parasitics.
 ```
             +------------ biquad1, Q 0.541 ------------+   +------------ biquad2, Q 1.307 ------------+
 inp/inn --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> gm_1u26 -> x4 -----------|--> outp/outn
-            |          x1 <- gm_2u33 (damping)          |   |          x3 <- gm_0u96 (damping)          |
+            |          x1 <- gm_2u33 (damping)          |   |          x4 <- gm_0u96 (damping)          |
             |          x1 <- gm_1u26 (from x2, crossed) |   |          x3 <- gm_1u26 (from x4, crossed) |
             +-------------------------------------------+   +-------------------------------------------+
  every node half: integrator_cap (40 pF of cap_cmim to vss); every node pair: node_short
