@@ -74,3 +74,17 @@ build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
 # the picture in doc/, remade by hand after a layout change
 plot: build/layout/biquad1.gds
 	$${PYTHON_EXE:-python3} layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad1.png 600
+
+.PHONY: flow flow_plot
+
+# the sequencer through the kit's OpenROAD flow into build/flow, and its
+# routed timing at slow and fast
+flow: setup
+	bash flow/run.sh
+
+# the routed sequencer's picture in doc/, remade by hand after a flow change
+flow_plot: build/flow/results/ihp-sg13g2/natsym_wake/base/6_final.gds
+	$${PYTHON_EXE:-python3} layout/plot.py $< $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/natsym_wake.png 500
+
+build/flow/results/ihp-sg13g2/natsym_wake/base/6_final.gds: flow/config.mk flow/natsym_wake.sdc flow/post_cts.tcl rtl/natsym_wake.sv
+	bash flow/run.sh

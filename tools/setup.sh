@@ -4,7 +4,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem iverilog vvp magic klayout signoff; do
+for tool in ngspice xschem iverilog vvp magic klayout yosys openroad signoff; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -12,6 +12,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   exit 1
 fi
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -d "${FLOW_HOME:-}/platforms/ihp-sg13g2" ] || { echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts with ihp-sg13g2" >&2; exit 1; }
 
 packages=()
 command -v make >/dev/null || packages+=(make)
