@@ -224,3 +224,29 @@ drawn wiring lowered the corner by 1.4%, less than the 3% allowed for. The trim
 still lands every corner and crossing inside 4.7 to 5.3 kHz, but the fast
 corner uses code 7 with no range left beyond it (5.17 kHz at fast and 1.08 V),
 so no code is left for a process beyond the kit's fast corner.
+
+Icarus reads a known concatenation as unknown
+---------------------------------------------
+
+The first run of the sequencer's testbench reported 152 failures of its
+"outputs known" check. Icarus 13 returns 1 from ``$isunknown({a, b})`` even
+when every bit of the concatenation is known. The bench now tests each output
+on its own, and the bench and the reset test gave no failure and no unknown
+output (``logic``, 787 checks and 2688 reset samples).
+
+Unknown output at time zero in the reset test
+---------------------------------------------
+
+The reset test counted one unknown value of short at 0 ns, while rst_n was
+already low. The value exists only before the output gates are first
+evaluated. The test now samples each output 1 ps after a change, and no
+unknown remained (``logic``).
+
+Stock power grid needs a wider core
+-----------------------------------
+
+The first floorplan of the sequencer, an 80 x 80 um die, stopped the flow with
+PDN-0185, because the stock grid's TopMetal1 straps need a core wider than
+54 um. The die is now 95 x 95 um with a 60 x 60 um core, about 20% used by
+43 cells (``flow``). Yosys also wrote a history file under HOME, so the flow
+script points XDG_STATE_HOME and XDG_RUNTIME_DIR into its own work folder.
