@@ -6,17 +6,17 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl layout plot test typical signoff crossings clean
+.PHONY: all setup netlist rtl layout model plot test typical signoff crossings sweeps clean
 
 BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart
 
-all: netlist rtl layout
+all: netlist rtl layout model
 
 setup:
 	bash tools/setup.sh
 
 # the tests: the Python measurements' own tests on a fresh build
-test: setup netlist rtl layout
+test: setup netlist rtl layout model
 	$(PYTHON) -m pytest -q tests
 
 # the main job: every bench once at typical, then the results; a bench with a
@@ -30,7 +30,7 @@ typical: setup netlist rtl layout
 	if [ -n "$$missed" ]; then echo "benches with a missed or failed row at typical:$$missed"; exit 1; fi
 
 # the whole sign-off, every corner and the mismatch samples
-signoff: setup netlist rtl layout
+signoff: setup netlist rtl layout model
 	signoff run signoff/natsym.toml
 
 # every bench of the whole filter at the crossings of the specification's
@@ -60,11 +60,16 @@ build/lvs/biquad1.spice: spice/biquad1.spice $(NETLISTS) | build/lvs
 	  sed -n '/^.subckt gm_2u33/,/^.ends/p' build/netlist/gm_2u33.spice; \
 	  cat build/netlist/integrator_cap.spice build/netlist/node_short.spice; } > $@
 
-build/netlist build/rtl build/layout build/lvs:
+build/netlist build/rtl build/layout build/lvs build/model:
 	mkdir -p $@ $(HOME)/.xschem
 
 clean:
 	rm -rf build
+
+model: build/model/gm_model.osdi
+
+build/model/gm_model.osdi: model/gm_model.va | build/model
+	openvaf $< -o $@
 
 rtl: build/rtl/natsym_wake.vvp
 

@@ -4,7 +4,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem iverilog vvp magic klayout signoff; do
+for tool in ngspice openvaf xschem iverilog vvp magic klayout signoff; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -23,6 +23,7 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+python3 -c "import scipy" 2>/dev/null || python3 -m pip install -q scipy
 python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
 
 # the layout's GDS step runs KLayout's Python module from PYTHON_EXE where the

@@ -1,0 +1,60 @@
+* natsym model: two Tow-Thomas biquads of gm_model cells, pin for pin with natsym
+* the .model cards gm_1u26_model, gm_2u33_model and gm_0u96_model and the
+* parameters c_x1p to c_x4n come from a model_parameters.spice written by
+* tools/model_bench.py; vos_* are the cells' own offsets, zero unless drawn
+
+.subckt biquad1_model inp inn outp outn vcm vss vos_in=0 vos_damp=0 vos_int=0 vos_fb=0
+nin inp inn x1p x1n vcm gm_1u26_model voffset={vos_in}
+ndamp x1p x1n x1n x1p vcm gm_2u33_model voffset={vos_damp}
+nint x1p x1n outp outn vcm gm_1u26_model voffset={vos_int}
+nfb outp outn x1n x1p vcm gm_1u26_model voffset={vos_fb}
+
+* integrating nodes: capacitor array and extracted wiring to ground
+c1p x1p vss {c_x1p}
+c1n x1n vss {c_x1n}
+c2p outp vss {c_x2p}
+c2n outn vss {c_x2n}
+
+* extracted wiring between the signal nets; the inputs' own wiring to ground
+* is left out, since the source impedance drives it
+cc1 inp inn {cc_inp_inn}
+cc2 inp x1p {cc_inp_x1p}
+cc3 inp x1n {cc_inp_x1n}
+cc4 inp outp {cc_inp_x2p}
+cc5 inp outn {cc_inp_x2n}
+cc6 inn x1p {cc_inn_x1p}
+cc7 inn x1n {cc_inn_x1n}
+cc8 inn outp {cc_inn_x2p}
+cc9 inn outn {cc_inn_x2n}
+cc10 x1p x1n {cc_x1p_x1n}
+cc11 x1p outp {cc_x1p_x2p}
+cc12 x1p outn {cc_x1p_x2n}
+cc13 x1n outp {cc_x1n_x2p}
+cc14 x1n outn {cc_x1n_x2n}
+cc15 outp outn {cc_x2p_x2n}
+.ends biquad1_model
+
+.subckt biquad2_model inp inn outp outn vcm vss vos_in=0 vos_damp=0 vos_int=0 vos_fb=0
+nin inp inn x1p x1n vcm gm_1u26_model voffset={vos_in}
+nint x1p x1n outp outn vcm gm_1u26_model voffset={vos_int}
+ndamp outp outn outn outp vcm gm_0u96_model voffset={vos_damp}
+nfb outp outn x1n x1p vcm gm_1u26_model voffset={vos_fb}
+
+* integrating nodes: capacitor array and estimated wiring
+c1p x1p vss {c_x3p}
+c1n x1n vss {c_x3n}
+c2p outp vss {c_x4p}
+c2n outn vss {c_x4n}
+.ends biquad2_model
+
+.subckt natsym vdd vss inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good
++ vos1_in=0 vos1_damp=0 vos1_int=0 vos1_fb=0 vos2_in=0 vos2_damp=0 vos2_int=0 vos2_fb=0
+xbq1 inp inn mid_p mid_n vcm vss biquad1_model
++ vos_in={vos1_in} vos_damp={vos1_damp} vos_int={vos1_int} vos_fb={vos1_fb}
+xbq2 mid_p mid_n outp outn vcm vss biquad2_model
++ vos_in={vos2_in} vos_damp={vos2_damp} vos_int={vos2_int} vos_fb={vos2_fb}
+
+* the model is biased and trimmed to mid code by its parameters, so bias_en,
+* short and the trim pins are not used and bias_good is held high
+rgood bias_good vdd 1meg
+.ends natsym

@@ -1,0 +1,587 @@
+#!/usr/bin/env python3
+"""The model bench: block simulations of the three transconductors, the
+Verilog-A model fitted to them, and the model filter against the transistor
+filter at mid code, at the corner that signoff gives."""
+import cmath
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import capsym  # noqa: E402
+import model_fit  # noqa: E402
+
+VARIANTS = ("1u26", "2u33", "0u96")
+MODEL_NETS = ("inp", "inn", "x1p", "x1n", "x2p", "x2n")
+COUPLINGS = [(first, second) for k, first in enumerate(MODEL_NETS) for second in MODEL_NETS[k + 1:]]
+OSDI = ROOT / "build" / "model" / "gm_model.osdi"
+MODEL_NETLIST = ROOT / "model" / "natsym_model.spice"
+VCM = 0.38
+SAMPLES = 30
+WORKERS = 4
+SPOT_HZ = 5000.0
+LOW_HZ = 10.0
+
+# ngspice output that voids a run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                     r"unknown model type|could not find|failed!", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks
+
+CELL_DECK = """\
+* gm_{variant} alone at mid code, biased by the bias block
+.include {header}
+.include {netlist}
+.include {root}/benches/static_logic.inc
+.option method=gear reltol=1e-4
+.param adm=0 aom=0 acm=0
+
+vdd vdd 0 dc {{vdd}}
+xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
++ vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
++ tr0 tr0b tr1 tr1b tr2 tr2b bias
+
+* vcm from the chip's reference through 10 kOhm and 100 pF
+vref vref 0 dc {vcm}
+rref vref vcm 10k
+cref vcm 0 100p
+
+* differential input about vcm through 1 kOhm per half; the resistors are
+* kept quiet so that the noise is the cell's alone
+vcmin cmin 0 dc {vcm}
+vdiff diff 0 dc 0 ac {{adm}}
+esigp sigp cmin diff 0 0.5
+esign sign cmin diff 0 -0.5
+rsigp sigp inp 1k noisy=0
+rsign sign inn 1k noisy=0
+
+xdut inp inn outp outn vcm vbp_{variant} vbn_{variant} tr0 tr0b tr1 tr1b tr2 tr2b vdd 0 gm_{variant}
+
+* outputs held at vcm, where the cmfb keeps them in the filter; the
+* current-controlled sources turn the output currents into a noiseless voltage
+vop outp 0 dc {vcm} ac {{aom/2+acm}}
+von outn 0 dc {vcm} ac {{acm-aom/2}}
+hp senp 0 vop 1meg
+hn senn 0 von 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iod = i(vop)-i(von)
+let ioc = i(vop)+i(von)
+echo "op_iod = $&iod"
+echo "op_ioc = $&ioc"
+
+* gm and input capacitance
+alterparam adm=1
+reset
+ac dec 10 {low} 100k
+let iod = i(vop)-i(von)
+let vin = v(inp)-v(inn)
+let iin = (v(sigp)-v(inp))/1k
+let vinp = v(inp)
+wrdata gm.txt real(iod) imag(iod) real(vin) imag(vin) real(iin) imag(iin) real(vinp) imag(vinp)
+destroy all
+
+* differential output admittance
+alterparam adm=0
+alterparam aom=1
+reset
+ac dec 10 {low} 100k
+let iod = i(vop)-i(von)
+wrdata output.txt real(iod) imag(iod)
+destroy all
+
+* common-mode output admittance
+alterparam aom=0
+alterparam acm=1
+reset
+ac dec 10 {low} 100k
+let ioc = i(vop)+i(von)
+wrdata common.txt real(ioc) imag(ioc)
+destroy all
+
+* transfer curve and noise
+alterparam acm=0
+reset
+dc vdiff -0.4 0.4 0.005
+let vin = v(inp)-v(inn)
+let iod = i(vop)-i(von)
+wrdata transfer.txt vin iod
+destroy all
+noise v(senp,senn) vdiff dec 10 1 100k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+SAMPLE_CELL = """\
+vcmin_{variant} cmin_{variant} 0 dc {vcm}
+vdiff_{variant} diff_{variant} 0 dc 0 ac 1
+esigp_{variant} sigp_{variant} cmin_{variant} diff_{variant} 0 0.5
+esign_{variant} sign_{variant} cmin_{variant} diff_{variant} 0 -0.5
+rsigp_{variant} sigp_{variant} inp_{variant} 1k
+rsign_{variant} sign_{variant} inn_{variant} 1k
+xdut_{variant} inp_{variant} inn_{variant} outp_{variant} outn_{variant} vcm vbp_{variant} vbn_{variant}
++ tr0 tr0b tr1 tr1b tr2 tr2b vdd 0 gm_{variant}
+vop_{variant} outp_{variant} 0 dc {vcm}
+von_{variant} outn_{variant} 0 dc {vcm}
+"""
+
+SAMPLE_DECK = """\
+* the three transconductors at mid code under one mismatch sample
+.include {header}
+.include {netlist}
+.include {root}/benches/static_logic.inc
+.option method=gear reltol=1e-4
+
+vdd vdd 0 dc {{vdd}}
+xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
++ vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
++ tr0 tr0b tr1 tr1b tr2 tr2b bias
+vref vref 0 dc {vcm}
+rref vref vcm 10k
+cref vcm 0 100p
+
+{cells}
+.control
+op
+{op_lines}
+ac lin 1 {low} {low}
+{ac_lines}
+.endc
+.end
+"""
+
+FILTER_CONTROL = """\
+.control
+{preamble}
+alterparam acd=1
+reset
+ac dec 50 10 100k
+let gain_db = db(v(outp)-v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata {output} gain_db
+.endc
+.end
+"""
+
+
+def harness(model):
+    """benches/dut.inc with its includes made absolute. The transistor filter
+    drops biquad1's SPICE, because the netlist holds the extracted biquad1, and
+    the model drops every include, because the model file replaces them."""
+    lines = []
+    for line in (ROOT / "benches" / "dut.inc").read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            name = match.group(1).strip("'\"")
+            if model or name.endswith("biquad1.spice"):
+                continue
+            line = f".include {ROOT / name}"
+        lines.append(line)
+    text = "\n".join(lines)
+    if "xdut" not in text:
+        raise BenchError("benches/dut.inc has no xdut")
+    return text + "\n" + f".include {ROOT / 'benches' / 'static_logic.inc'}\n"
+
+
+def transistor_deck(environment):
+    return (f"* natsym at mid code, extracted biquad1, transistors\n"
+            f".include {environment['header']}\n.include {environment['netlist']}\n"
+            + harness(model=False) + ".option method=gear reltol=1e-4\n"
+            + FILTER_CONTROL.format(preamble="", output="response.txt"))
+
+
+def model_deck(parameters_file, vdd, dvdd, temp, body="", control=None, instance_line=None):
+    text = harness(model=True)
+    if instance_line is not None:
+        text = re.sub(r"(?m)^xdut .*$", instance_line, text)
+    return (f"* natsym model at mid code\n.param vdd={vdd} dvdd={dvdd}\n.temp {temp}\n"
+            f".include {MODEL_NETLIST}\n.include {parameters_file}\n" + text + body
+            + (control or FILTER_CONTROL.format(preamble=f"pre_osdi {OSDI}", output="response.txt")))
+
+
+def mismatch_header(header, seed):
+    text, count = re.subn(r"(?m)^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\w+?)(_mismatch)?\s*$",
+                          r"\1_mismatch", header)
+    if count != 5:
+        raise BenchError(f"header names {count} of the five libraries that have mismatch sections")
+    text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise BenchError("header has no .option seed")
+    return text
+
+
+# running
+
+def run_deck(folder, name, text, expected=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for output in expected:
+        (folder / output).unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=1800, check=False)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran past 30 minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failure = FAILURE.search(log)
+    if done.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
+        raise BenchError(f"{deck}: {reason}")
+    for output in expected:
+        if not (folder / output).is_file():
+            raise BenchError(f"{deck}: wrote no {output}")
+    return log
+
+
+def echoed(log, name):
+    matches = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
+    if len(matches) != 1:
+        raise BenchError(f"'{name}' printed {len(matches)} times")
+    try:
+        return float(matches[0])
+    except ValueError:
+        raise BenchError(f"'{name}' is '{matches[0]}'") from None
+
+
+def table(path, columns):
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path}: empty")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {columns} finite columns")
+    return data
+
+
+def spot(data, hertz):
+    return data[int(np.argmin(np.abs(np.log(data[:, 0] / hertz))))]
+
+
+# fitting
+
+def cell_parameters(folder, log):
+    gm_data = table(folder / "gm.txt", 9)
+    output = table(folder / "output.txt", 3)
+    common = table(folder / "common.txt", 3)
+
+    def gm_at(row):
+        return complex(row[1], row[2]) / complex(row[3], row[4])
+
+    low, near = spot(gm_data, LOW_HZ), spot(gm_data, SPOT_HZ)
+    gm = abs(gm_at(low))
+    omega = 2 * math.pi * near[0]
+    tau = -cmath.phase(gm_at(near)) / omega
+    def input_admittance(row):
+        return complex(row[5], row[6]) / complex(row[7], row[8])
+
+    gin = input_admittance(low).real
+    cin = input_admittance(near).imag / omega
+    tau_in = max(0.0, (input_admittance(near).real - gin) / (omega ** 2 * cin)) if cin > 0 else 0.0
+
+    out_low, out_near = spot(output, LOW_HZ), spot(output, SPOT_HZ)
+    gout = -out_low[1]
+    cout = -out_near[2] / (2 * math.pi * out_near[0])
+    gcm = -spot(common, LOW_HZ)[1] / 2
+    if gm <= 0 or gcm <= 0 or cin < 0 or cout < 0:
+        raise BenchError(f"{folder}: implausible small-signal values gm={gm:g} gcm={gcm:g} cin={cin:g} cout={cout:g}")
+
+    transfer = table(folder / "transfer.txt", 3)
+    law = model_fit.fit_transfer(transfer[:, 1], transfer[:, 2], gm)
+    noise = table(folder / "noise.txt", 2)
+    densities = model_fit.fit_noise(noise[:, 0], noise[:, 1])
+    return {
+        "gm": (gm, "S"), "gout": (gout, "S"), "gcm": (gcm, "S"), "tau": (tau, "s"),
+        "gin": (gin, "S"), "cin": (cin, "F"), "tau_in": (tau_in, "s"), "cout": (cout, "F"),
+        "vlin": (law["vlin"], "V"), "cubic": (law["cubic"], ""), "transfer_rms": (law["rms_pct"], "%"),
+        "voffset_systematic": (echoed(log, "op_iod") / gm, "V"),
+        "white": (densities["white"], "V^2/Hz"), "flicker": (densities["flicker"], "V^2"),
+    }
+
+
+def sample_offsets(log):
+    offsets = {}
+    for variant in VARIANTS:
+        offsets[variant] = echoed(log, f"iod_{variant}") / echoed(log, f"gm_{variant}")
+    return offsets
+
+
+# biquad1's signal nets and their names in the model
+BIQUAD1_NETS = {"inp": "inp", "inn": "inn", "x1p": "x1p", "x1n": "x1n", "outp": "x2p", "outn": "x2n"}
+
+
+def biquad1_nodes(netlist_path, cap_corner):
+    """The integrating nodes of the extracted biquad1: MIM per node at the MIM
+    corner, wiring to every other net as capacitance to ground, and wiring
+    between two signal nets as a coupling capacitor, because the differential
+    signal sees such a capacitor across twice its voltage."""
+    netlist = capsym.read_netlist(netlist_path, "biquad1")
+    signals = list(BIQUAD1_NETS)
+    present = {capsym.net_of(net, signals) for net in netlist.nets}
+    missing = [net for net in signals if net not in present]
+    if missing:
+        raise BenchError(f"{netlist_path}: no net {', '.join(missing)} in biquad1")
+
+    nodes = {BIQUAD1_NETS[net]: {"mim": 0.0, "wire": 0.0, "units": 0, "source": "extracted biquad1"}
+             for net in ("x1p", "x1n", "outp", "outn")}
+    couplings = {}
+    for first, second, width, length, count in netlist.mims:
+        ends = {capsym.net_of(first, signals), capsym.net_of(second, signals)}
+        for net in ends & set(signals):
+            if ends - {net} != {"vss"} or BIQUAD1_NETS[net] not in nodes:
+                raise BenchError(f"{netlist_path}: cap_cmim from {first} to {second}")
+            nodes[BIQUAD1_NETS[net]]["mim"] += count * capsym.mim_farads(width, length, cap_corner)
+            nodes[BIQUAD1_NETS[net]]["units"] += count
+    for first, second, farads in netlist.capacitors:
+        first, second = capsym.net_of(first, signals), capsym.net_of(second, signals)
+        if first == second:
+            continue
+        if first in signals and second in signals:
+            pair = tuple(sorted((BIQUAD1_NETS[first], BIQUAD1_NETS[second]), key=MODEL_NETS.index))
+            couplings[pair] = couplings.get(pair, 0.0) + farads
+            continue
+        for net in {first, second} & set(signals):
+            if BIQUAD1_NETS[net] in nodes:
+                nodes[BIQUAD1_NETS[net]]["wire"] += farads
+    for node, figures in nodes.items():
+        if figures["units"] == 0:
+            raise BenchError(f"{netlist_path}: biquad1 node {node} has no cap_cmim")
+        if not 0 <= figures["wire"] < figures["mim"]:
+            raise BenchError(f"{netlist_path}: implausible wiring of {figures['wire']:g} F on node {node}")
+    return nodes, couplings
+
+
+def biquad2_nodes(biquad2_path, netlist_path, cap_corner):
+    """The integrating nodes of biquad2 from its hand-written SPICE: the
+    integrator_cap arrays and the estimated wire loads on each node."""
+    array = capsym.read_netlist(netlist_path, "integrator_cap")
+    array_farads = sum(count * capsym.mim_farads(width, length, cap_corner)
+                       for first, second, width, length, count in array.mims if {first, second} == {"node", "vss"})
+    array_units = sum(count for first, second, *_, count in array.mims if {first, second} == {"node", "vss"})
+    if array_units == 0:
+        raise BenchError(f"{netlist_path}: integrator_cap holds no cap_cmim")
+
+    halves = {"x3p": "x1p", "x3n": "x1n", "x4p": "outp", "x4n": "outn"}
+    nodes = {node: {"mim": 0.0, "wire": 0.0, "units": 0, "source": "biquad2 schematic"} for node in halves}
+    by_net = {net: nodes[node] for node, net in halves.items()}
+
+    # the input cell's wiring loads biquad1's output node
+    inputs = {"x2p": {"mim": 0.0, "wire": 0.0, "units": 0}, "x2n": {"mim": 0.0, "wire": 0.0, "units": 0}}
+    by_net.update({"inp": inputs["x2p"], "inn": inputs["x2n"]})
+    inside = found = False
+    for number, text in capsym.logical_lines(biquad2_path):
+        where = f"{biquad2_path}:{number}"
+        tokens = text.split()
+        if tokens[0] == ".subckt":
+            inside = tokens[1] == "biquad2"
+            found = found or inside
+            continue
+        if tokens[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if tokens[0][0] != "x":
+            raise BenchError(f"{where}: unexpected element '{tokens[0]}' in biquad2")
+        positional, parameters = capsym.split_parameters(tokens[1:], where)
+        nets, subcircuit = positional[:-1], positional[-1]
+        if subcircuit == "integrator_cap":
+            if nets[0] not in by_net:
+                raise BenchError(f"{where}: integrator_cap on {nets[0]}")
+            by_net[nets[0]]["mim"] += array_farads
+            by_net[nets[0]]["units"] += array_units
+        elif subcircuit == "cparasitic":
+            if "c" not in parameters:
+                raise BenchError(f"{where}: cparasitic without c")
+            if nets[0] in by_net:
+                by_net[nets[0]]["wire"] += capsym.value_of(parameters["c"], where)
+            elif "." not in nets[0]:
+                raise BenchError(f"{where}: wire load on {nets[0]}, which is no integrating node")
+        elif subcircuit not in {f"gm_{variant}" for variant in VARIANTS} | {"node_short"}:
+            raise BenchError(f"{where}: unexpected subcircuit {subcircuit} in biquad2")
+    if not found:
+        raise BenchError(f"{biquad2_path}: no subcircuit biquad2")
+    for node, figures in nodes.items():
+        if figures["units"] == 0:
+            raise BenchError(f"{biquad2_path}: node {node} has no integrator_cap")
+    if any(figures["units"] for figures in inputs.values()):
+        raise BenchError(f"{biquad2_path}: integrator_cap on biquad2's input")
+    return nodes, {node: figures["wire"] for node, figures in inputs.items()}
+
+
+def write_parameters_spice(path, cells, nodes, couplings):
+    lines = [f"* generated by tools/model_bench.py from the block simulations of {path.parent.name}"]
+    for variant in VARIANTS:
+        values = {name: value for name, (value, _) in cells[variant].items()}
+        lines.append(f".model gm_{variant}_model gm_model gm={values['gm']:.6e} gout={values['gout']:.6e} "
+                     f"gcm={values['gcm']:.6e} tau={values['tau']:.6e} gin={values['gin']:.6e} cin={values['cin']:.6e} "
+                     f"tau_in={values['tau_in']:.6e} "
+                     f"cout={values['cout']:.6e} vlin={values['vlin']:.6e} cubic={values['cubic']:.6e} "
+                     f"white={values['white']:.6e} flicker={values['flicker']:.6e}")
+    for node, figures in nodes.items():
+        lines.append(f".param c_{node}={figures['mim'] + figures['wire']:.6e}")
+    for first, second in COUPLINGS:
+        lines.append(f".param cc_{first}_{second}={couplings.get((first, second), 0.0):.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def parameters_spice_from_json(data, path):
+    cells = {variant: {name: (entry["value"], entry["unit"]) for name, entry in data["cells"][f"gm_{variant}"].items()}
+             for variant in VARIANTS}
+    nodes = {node: {"mim": entry["mim"]["value"], "wire": entry["wire"]["value"]} for node, entry in data["nodes"].items()}
+    couplings = {tuple(pair.split("-")): entry["value"] for pair, entry in data["couplings"].items()}
+    write_parameters_spice(path, cells, nodes, couplings)
+
+
+def response(path):
+    data = table(path, 2)
+    return data[:, 0], data[:, 1]
+
+
+# the bench
+
+def environment():
+    names = ("DIR", "HEADER", "NETLIST", "CORNER", "CAP", "VDD", "TEMP")
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    result = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    result["dvdd"] = os.environ.get("SIGNOFF_DVDD", result["vdd"])
+    if result["cap"] not in capsym.MIM_CORNERS:
+        raise BenchError(f"unknown MIM corner {result['cap']}")
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing: run make model")
+    return result
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    header_text = Path(env["header"]).read_text()
+    common = {"header": env["header"], "netlist": env["netlist"], "root": ROOT, "vcm": VCM, "low": LOW_HZ}
+
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs["transistor"] = pool.submit(run_deck, folder / "transistor", "filter", transistor_deck(env),
+                                         ["response.txt"])
+        for variant in VARIANTS:
+            jobs[variant] = pool.submit(run_deck, folder / f"gm_{variant}", "cell",
+                                        CELL_DECK.format(variant=variant, **common),
+                                        ["gm.txt", "output.txt", "common.txt", "transfer.txt", "noise.txt"])
+        cells_text = "\n".join(SAMPLE_CELL.format(variant=variant, vcm=VCM) for variant in VARIANTS)
+        op_lines = "\n".join(f"let iod_{v} = i(vop_{v})-i(von_{v})\necho \"iod_{v} = $&iod_{v}\"" for v in VARIANTS)
+        ac_lines = "\n".join(f"let gm_{v} = real((i(vop_{v})-i(von_{v}))/(v(inp_{v})-v(inn_{v})))\n"
+                             f"echo \"gm_{v} = $&gm_{v}\"" for v in VARIANTS)
+        for seed in range(1, SAMPLES + 1):
+            sample_header = folder / "samples" / f"header_{seed}.spice"
+            sample_header.parent.mkdir(parents=True, exist_ok=True)
+            sample_header.write_text(mismatch_header(header_text, seed))
+            deck = SAMPLE_DECK.format(**{**common, "header": sample_header}, cells=cells_text,
+                                      op_lines=op_lines, ac_lines=ac_lines)
+            jobs[seed] = pool.submit(run_deck, folder / "samples", f"sample_{seed}", deck)
+        logs = {key: job.result() for key, job in jobs.items()}
+
+    # block figures
+    cells = {variant: cell_parameters(folder / f"gm_{variant}", logs[variant]) for variant in VARIANTS}
+    offsets = {variant: [sample_offsets(logs[seed])[variant] for seed in range(1, SAMPLES + 1)] for variant in VARIANTS}
+    for variant in VARIANTS:
+        statistics = model_fit.offset_statistics(offsets[variant])
+        cells[variant]["voffset_mean"] = (statistics["mean"], "V")
+        cells[variant]["voffset_sigma"] = (statistics["sigma"], "V")
+        cells[variant]["voffset_samples"] = (statistics["count"], "")
+
+    nodes, couplings = biquad1_nodes(env["netlist"], env["cap"])
+    second, input_wires = biquad2_nodes(ROOT / "spice" / "biquad2.spice", env["netlist"], env["cap"])
+    nodes.update(second)
+    for node, farads in input_wires.items():
+        nodes[node]["wire"] += farads
+
+    # model filter against the transistor filter
+    parameters_file = folder / "model_parameters.spice"
+    write_parameters_spice(parameters_file, cells, nodes, couplings)
+    run_deck(folder / "model", "filter", model_deck(parameters_file, env["vdd"], env["dvdd"], env["temp"]),
+             ["response.txt"])
+    frequency, transistor_db = response(folder / "transistor" / "response.txt")
+    model_frequency, model_db = response(folder / "model" / "response.txt")
+    if len(frequency) != len(model_frequency) or np.max(np.abs(frequency / model_frequency - 1)) > 1e-9:
+        raise BenchError("the two responses have different frequencies")
+    f3db_transistor = model_fit.f3db(frequency, transistor_db)
+    f3db_model = model_fit.f3db(frequency, model_db)
+
+    # records
+    data = {"corner": env["corner"], "vdd": float(env["vdd"]), "dvdd": float(env["dvdd"]), "temp": float(env["temp"]),
+            "mim_corner": env["cap"],
+            "cells": {f"gm_{variant}": {name: {"value": value, "unit": unit} for name, (value, unit) in figures.items()}
+                      for variant, figures in cells.items()},
+            "nodes": {node: {"mim": {"value": figures["mim"], "unit": "F"},
+                             "wire": {"value": figures["wire"], "unit": "F"},
+                             "mim_units": {"value": figures["units"], "unit": ""},
+                             "source": figures["source"]} for node, figures in nodes.items()},
+            "couplings": {f"{first}-{second}": {"value": farads, "unit": "F"}
+                          for (first, second), farads in couplings.items()},
+            "offset_samples": {f"gm_{variant}": {"value": offsets[variant], "unit": "V"} for variant in VARIANTS},
+            "f3db": {"model": {"value": f3db_model, "unit": "Hz"}, "transistor": {"value": f3db_transistor, "unit": "Hz"}}}
+    (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
+    with open(folder / "model_response.csv", "w") as handle:
+        handle.write("frequency_hz,transistor_db,model_db\n")
+        for hertz, transistor, model in zip(frequency, transistor_db, model_db):
+            handle.write(f"{hertz:.6g},{transistor:.6f},{model:.6f}\n")
+
+    # figures
+    print(f"f3db_transistor_khz = {f3db_transistor / 1e3:.5g}")
+    print(f"f3db_model_khz = {f3db_model / 1e3:.5g}")
+    print(f"f3db_error_pct = {model_fit.error_pct(f3db_model, f3db_transistor):.4g}")
+    for variant in VARIANTS:
+        values = {name: value for name, (value, _) in cells[variant].items()}
+        print(f"gm_{variant}_us = {values['gm'] * 1e6:.5g}")
+        print(f"gout_{variant}_ns = {values['gout'] * 1e9:.4g}")
+        print(f"gcm_{variant}_us = {values['gcm'] * 1e6:.4g}")
+        print(f"tau_{variant}_ns = {values['tau'] * 1e9:.4g}")
+        print(f"gin_{variant}_ns = {values['gin'] * 1e9:.4g}")
+        print(f"cin_{variant}_pf = {values['cin'] * 1e12:.4g}")
+        print(f"tau_in_{variant}_ns = {values['tau_in'] * 1e9:.4g}")
+        print(f"cout_{variant}_pf = {values['cout'] * 1e12:.4g}")
+        print(f"vlin_{variant}_mv = {values['vlin'] * 1e3:.4g}")
+        print(f"cubic_{variant} = {values['cubic']:.4g}")
+        print(f"transfer_rms_{variant}_pct = {values['transfer_rms']:.3g}")
+        print(f"offset_sigma_{variant}_mv = {values['voffset_sigma'] * 1e3:.4g}")
+        print(f"offset_mean_{variant}_mv = {values['voffset_mean'] * 1e3:.4g}")
+        print(f"noise_white_{variant}_nv = {math.sqrt(values['white']) * 1e9:.4g}")
+        print(f"noise_flicker_1hz_{variant}_nv = {math.sqrt(values['flicker']) * 1e9:.4g}")
+    for node, figures in nodes.items():
+        print(f"c_{node}_pf = {(figures['mim'] + figures['wire']) * 1e12:.6g}")
+    for (first, second), farads in sorted(couplings.items()):
+        print(f"cc_{first}_{second}_ff = {farads * 1e15:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model_fit.FitError, capsym.NetlistError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

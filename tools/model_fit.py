@@ -1,0 +1,145 @@
+"""Fits and figures of the transconductor model: transfer law, noise, corner
+frequency, offset statistics and harmonic distortion."""
+import math
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+
+class FitError(Exception):
+    pass
+
+
+def _vectors(*arrays, least=2):
+    result = []
+    for array in arrays:
+        values = np.asarray(array, dtype=float)
+        if values.ndim != 1 or len(values) < least:
+            raise FitError(f"need at least {least} points, got {values.shape}")
+        if not np.all(np.isfinite(values)):
+            raise FitError("input holds a value that is not finite")
+        result.append(values)
+    if len({len(values) for values in result}) != 1:
+        raise FitError("inputs differ in length")
+    return result
+
+
+def transfer_law(volts, gm, vlin, cubic):
+    u = np.asarray(volts) / vlin
+    return gm * vlin * np.tanh(u + cubic * u ** 3)
+
+
+def fit_transfer(volts, amperes, gm, span=0.4):
+    """Fits vlin and cubic of i = gm vlin tanh(u + cubic u^3), u = v / vlin, with the
+    small-signal gm held, over |v| <= span. Returns vlin, cubic and the rms error
+    in percent of the largest current."""
+    volts, amperes = _vectors(volts, amperes, least=8)
+    if gm <= 0:
+        raise FitError(f"gm must be positive, got {gm}")
+    inside = np.abs(volts) <= span
+    if inside.sum() < 8 or volts[inside].min() > -span / 2 or volts[inside].max() < span / 2:
+        raise FitError(f"the sweep does not cover +-{span / 2} V")
+    volts, amperes = volts[inside], amperes[inside]
+    if np.any(np.diff(volts) <= 0):
+        raise FitError("the sweep is not increasing")
+    if np.corrcoef(volts, amperes)[0, 1] < 0.9:
+        raise FitError("the current does not follow the input")
+
+    # in units of the largest current, which keeps the solver's tolerances
+    # meaningful for nanoamperes; the start is the saturation current over gm
+    size = np.max(np.abs(amperes))
+    start = (size / gm, 0.1)
+    try:
+        (vlin, cubic), _ = curve_fit(lambda v, vl, c: transfer_law(v, gm / size, vl, c), volts, amperes / size,
+                                     p0=start, bounds=([1e-3, 0.0], [10.0, 10.0]), maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"transfer fit failed: {error}") from None
+    error = transfer_law(volts, gm, vlin, cubic) - amperes
+    rms_pct = 100 * math.sqrt(np.mean(error ** 2)) / size
+    return {"vlin": float(vlin), "cubic": float(cubic), "rms_pct": float(rms_pct)}
+
+
+def fit_noise(frequency, density):
+    """Fits S(f) = white + flicker / f to a noise density in V/sqrt(Hz), each point
+    weighted by its own size. Returns white in V^2/Hz and flicker in V^2 (at 1 Hz)."""
+    frequency, density = _vectors(frequency, density, least=4)
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise FitError("frequencies and densities must be positive")
+    if frequency.max() < 100 * frequency.min():
+        raise FitError("the noise sweep spans less than two decades")
+    power = density ** 2
+    rows = np.column_stack([1 / power, 1 / (frequency * power)])
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(power), rcond=None)
+    if white <= 0:
+        raise FitError(f"no white floor in the noise (fitted {white:g} V^2/Hz)")
+    return {"white": float(white), "flicker": float(max(flicker, 0.0))}
+
+
+def f3db(frequency, gain_db, reference_hz=20.0):
+    """The first falling -3 dB frequency relative to the gain at reference_hz,
+    interpolated in log frequency."""
+    frequency, gain_db = _vectors(frequency, gain_db, least=3)
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError("frequencies are not increasing")
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise FitError(f"no gain at {reference_hz} Hz")
+    log_f = np.log10(frequency)
+    reference = np.interp(math.log10(reference_hz), log_f, gain_db)
+    relative = gain_db - reference + 3.0
+    start = np.searchsorted(frequency, reference_hz)
+    for k in range(max(start, 1), len(frequency)):
+        if relative[k - 1] >= 0 > relative[k]:
+            share = relative[k - 1] / (relative[k - 1] - relative[k])
+            return float(10 ** (log_f[k - 1] + share * (log_f[k] - log_f[k - 1])))
+    raise FitError("the gain never falls 3 dB below its low-frequency value")
+
+
+def error_pct(model, reference):
+    if reference <= 0 or model <= 0:
+        raise FitError("corner frequencies must be positive")
+    return 100.0 * abs(model - reference) / reference
+
+
+def offset_statistics(values):
+    values, = _vectors(values, least=3)
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "count": len(values),
+            "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+def thd(times, values, fundamental_hz, harmonics=9):
+    """Total harmonic distortion (ratio) of a waveform sampled evenly over a whole
+    number of periods of the fundamental."""
+    times, values = _vectors(times, values, least=16)
+    steps = np.diff(times)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * np.mean(steps):
+        raise FitError("samples are not evenly spaced")
+    span = len(times) * np.mean(steps)
+    periods = span * fundamental_hz
+    if periods < 1 or abs(periods - round(periods)) > 1e-3:
+        raise FitError(f"the record holds {periods:.4f} periods, not a whole number")
+    periods = int(round(periods))
+    if (harmonics + 1) * periods >= len(values) // 2:
+        raise FitError("too few samples for the harmonics asked")
+    spectrum = np.abs(np.fft.rfft(values - np.mean(values)))
+    first = spectrum[periods]
+    if first <= 0:
+        raise FitError("no fundamental")
+    rest = spectrum[[periods * k for k in range(2, harmonics + 1)]]
+    return float(math.sqrt(np.sum(rest ** 2)) / first)
+
+
+def crossing(amplitudes, values, level):
+    """The first amplitude at which values rise through level, interpolated in
+    log-log, or None when they never do."""
+    amplitudes, values = _vectors(amplitudes, values)
+    if np.any(np.diff(amplitudes) <= 0) or np.any(amplitudes <= 0) or np.any(values <= 0):
+        raise FitError("amplitudes must increase and values be positive")
+    if values[0] >= level:
+        raise FitError(f"already at {values[0]:g} at the smallest amplitude, above {level:g}")
+    for k in range(1, len(values)):
+        if values[k - 1] < level <= values[k]:
+            share = math.log(level / values[k - 1]) / math.log(values[k] / values[k - 1])
+            return float(math.exp(math.log(amplitudes[k - 1]) + share * math.log(amplitudes[k] / amplitudes[k - 1])))
+    return None
