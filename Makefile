@@ -38,6 +38,11 @@ signoff: setup netlist rtl layout model
 crossings: setup netlist rtl layout
 	$(PYTHON) tools/crossings.py
 
+# the model bench at each corner, then THD against amplitude and the offset
+# distribution on the model filter; writes build/sweeps/ and doc/sweeps.rst
+sweeps: setup netlist rtl layout model
+	$(PYTHON) tools/model_sweeps.py
+
 netlist: $(NETLISTS)
 
 # xschem leaves the netlist in place and exits 0 when a symbol is missing, so the

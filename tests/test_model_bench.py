@@ -164,3 +164,23 @@ def test_command_without_its_environment_fails():
     assert completed.returncode != 0
     assert "f3db_error_pct" not in completed.stdout
     assert "SIGNOFF_DIR" in completed.stderr
+
+
+def test_parameters_spice_from_json(tmp_path):
+    cell = {name: {"value": value, "unit": ""} for name, value in
+            dict(gm=1.4e-6, gout=8e-9, gcm=3e-7, tau=7e-7, gin=2e-9, cin=1.8e-12, tau_in=5e-7, cout=1.2e-13,
+                 vlin=0.16, cubic=0.23, white=4e-14, flicker=2e-12).items()}
+    data = {"cells": {f"gm_{variant}": cell for variant in model_bench.VARIANTS},
+            "nodes": {node: {"mim": {"value": 40e-12}, "wire": {"value": 1e-12}}
+                      for node in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n")},
+            "couplings": {"x1p-x1n": {"value": 2e-13}}}
+    path = tmp_path / "model_parameters.spice"
+    model_bench.parameters_spice_from_json(data, path)
+    text = path.read_text()
+    assert ".model gm_0u96_model gm_model gm=1.400000e-06 gout=8.000000e-09" in text
+    assert ".param c_x4n=4.100000e-11" in text
+    assert ".param cc_x1p_x1n=2.000000e-13" in text
+    assert ".param cc_x2p_x2n=0.000000e+00" in text
+    del data["cells"]["gm_2u33"]["vlin"]
+    with pytest.raises(KeyError):
+        model_bench.parameters_spice_from_json(data, path)

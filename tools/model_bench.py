@@ -26,14 +26,17 @@ OSDI = ROOT / "build" / "model" / "gm_model.osdi"
 MODEL_NETLIST = ROOT / "model" / "natsym_model.spice"
 VCM = 0.38
 SAMPLES = 30
+ZERO_OFFSET_INSTANCE = "xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good natsym"
 WORKERS = 4
 SPOT_HZ = 5000.0
 LOW_HZ = 10.0
 
-# ngspice output that voids a run
+# ngspice output that voids a run; an operating point that falls back to a
+# transient one is refused too, since its solution is not to be trusted
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                     r"unknown model type|could not find|failed!", re.IGNORECASE | re.MULTILINE)
+                     r"unknown model type|could not find|failed!|singular matrix|source stepping failed|transient op started",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
