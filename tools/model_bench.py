@@ -547,6 +547,7 @@ def main():
             "couplings": {f"{first}-{second}": {"value": farads, "unit": "F"}
                           for (first, second), farads in couplings.items()},
             "offset_samples": {f"gm_{variant}": {"value": offsets[variant], "unit": "V"} for variant in VARIANTS},
+            "model_response": "model_response.csv: differential gain from the source to outp-outn in dB, not normalised",
             "f3db": {"model": {"value": f3db_model, "unit": "Hz"}, "transistor": {"value": f3db_transistor, "unit": "Hz"}}}
     (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
     with open(folder / "model_response.csv", "w") as handle:
