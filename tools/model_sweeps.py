@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """make sweeps: the model bench at each corner for its parameters, then THD
 against amplitude and the output offset distribution on the model filter.
+A few THD points on the transistor filter check the model's large-signal law.
 Writes build/sweeps/*.csv and doc/sweeps.rst."""
 import argparse
 import concurrent.futures
@@ -33,6 +34,10 @@ FREQUENCY_HZ = 1000.0
 SETTLE_PERIODS = 5
 RECORD_PERIODS = 5
 STEP_S = 1e-6
+# transistor filter (extracted biquad1) at typical only: each point is a
+# transient of several minutes
+TRANSISTOR_CORNER = "tt"
+TRANSISTOR_AMPLITUDES_MVPP = (80, 160, 320)
 DRAWS = 300
 SEED = 1
 VARIANT_OF = {"in": "1u26", "int": "1u26", "fb": "1u26"}
@@ -42,6 +47,22 @@ THD_CONTROL = """\
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 pre_osdi {osdi}
+alterparam amp={amp}
+alterparam fsig={frequency}
+reset
+tran {step} {stop} {start} {step}
+linearize v(outp) v(outn)
+let vod = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vod
+.endc
+.end
+"""
+
+TRANSISTOR_THD_CONTROL = """\
+.option method=gear reltol=1e-5
+.control
 alterparam amp={amp}
 alterparam fsig={frequency}
 reset
@@ -90,6 +111,10 @@ def run_bench(corner):
                          f"see build/sweeps/{corner}/model_bench.log")
     shutil.copy(source, OUT / corner / "model_parameters.json")
     shutil.copy(RUNS / corner / "model_response.csv", OUT / corner / "model_response.csv")
+    # the next corner's run empties the run folder, so the transistor check
+    # keeps its own copy of the corner's header and cells
+    shutil.copy(RUNS / corner / "header.spice", OUT / corner / "header.spice")
+    shutil.copy(RUNS / corner / "cells.spice", OUT / corner / "cells.spice")
     return time.monotonic() - started
 
 
@@ -101,6 +126,27 @@ def thd_point(corner, data, parameters_file, amplitude_mvpp):
                                  start=SETTLE_PERIODS * period)
     model_bench.run_deck(folder, "thd", model_bench.model_deck(parameters_file, data["vdd"], data["dvdd"],
                                                                data["temp"], control=control), ["wave.txt"])
+    wave = model_bench.table(folder / "wave.txt", 2)
+    count = int(round(RECORD_PERIODS * period / STEP_S))
+    if len(wave) < count:
+        raise BenchError(f"{folder}: {len(wave)} samples, {count} expected")
+    return model_fit.thd(wave[:count, 0], wave[:count, 1], FREQUENCY_HZ)
+
+
+def transistor_thd_point(corner, amplitude_mvpp):
+    folder = OUT / corner / "thd_transistor" / f"{amplitude_mvpp:g}mvpp"
+    period = 1 / FREQUENCY_HZ
+    environment = {"header": OUT / corner / "header.spice", "netlist": OUT / corner / "cells.spice"}
+    for path in environment.values():
+        if not path.is_file():
+            raise BenchError(f"no {path}: the model bench did not run at {corner}")
+    control = TRANSISTOR_THD_CONTROL.format(amp=amplitude_mvpp / 2000, frequency=FREQUENCY_HZ, step=STEP_S,
+                                            stop=(SETTLE_PERIODS + RECORD_PERIODS) * period,
+                                            start=SETTLE_PERIODS * period)
+    deck = (f"* natsym at mid code, extracted biquad1, {amplitude_mvpp:g} mVpp at 1 kHz\n"
+            f".include {environment['header']}\n.include {environment['netlist']}\n"
+            + model_bench.harness(model=False) + control)
+    model_bench.run_deck(folder, "thd", deck, ["wave.txt"])
     wave = model_bench.table(folder / "wave.txt", 2)
     count = int(round(RECORD_PERIODS * period / STEP_S))
     if len(wave) < count:
@@ -195,6 +241,28 @@ def write_doc(results, failures, commit):
                   f"     - {20 * math.log10(rows[FULL_SCALE_MVPP]):.1f}",
                   f"     - {100 * rows[2 * FULL_SCALE_MVPP]:.3g}",
                   f"     - {crossing:.0f}" if crossing else f"     - not within {AMPLITUDES_MVPP[-1]}"]
+    checked = [(corner, result) for corner, result in results.items() if "thd_transistor" in result]
+    if checked:
+        lines += [
+            "",
+            f"The same record on the transistor filter, with the extracted biquad1, checks the model's "
+            f"large-signal law at {', '.join(corner for corner, _ in checked)}:",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Corner",
+            "     - Amplitude (mVpp)",
+            "     - THD, transistors (%)",
+            "     - THD, model (%)",
+            "     - Model against transistors (%)",
+        ]
+        for corner, result in checked:
+            model = dict(result["thd"])
+            for amplitude, value in result["thd_transistor"]:
+                lines += [f"   * - {corner}", f"     - {amplitude:g}", f"     - {100 * value:.3g}",
+                          f"     - {100 * model[amplitude]:.3g}",
+                          f"     - {100 * (model[amplitude] / value - 1):+.0f}"]
     lines += [
         "",
         "Offset",
@@ -236,8 +304,11 @@ def sweep_corner(corner, pool):
     started = time.monotonic()
     jobs = {amplitude: pool.submit(thd_point, corner, data, parameters_file, amplitude) for amplitude in AMPLITUDES_MVPP}
     offsets = pool.submit(offset_draws, corner, data, parameters_file)
+    checks = {amplitude: pool.submit(transistor_thd_point, corner, amplitude)
+              for amplitude in (TRANSISTOR_AMPLITUDES_MVPP if corner == TRANSISTOR_CORNER else ())}
     thd = [(float(amplitude), jobs[amplitude].result()) for amplitude in AMPLITUDES_MVPP]
     rows = offsets.result()
+    transistor = [(float(amplitude), job.result()) for amplitude, job in checks.items()]
 
     with open(OUT / f"thd_{corner}.csv", "w") as handle:
         handle.write("amplitude_mvpp,thd_db,thd_pct\n")
@@ -247,7 +318,13 @@ def sweep_corner(corner, pool):
         handle.write("draw,output_offset_mv,input_referred_offset_mv\n")
         for draw, output, referred in rows:
             handle.write(f"{draw},{output:.6f},{referred:.6f}\n")
-    return {"thd": thd,
+    if transistor:
+        with open(OUT / f"thd_transistor_{corner}.csv", "w") as handle:
+            handle.write("amplitude_mvpp,thd_db,thd_pct\n")
+            for amplitude, value in transistor:
+                handle.write(f"{amplitude:g},{20 * math.log10(value):.3f},{100 * value:.6g}\n")
+    result = {"thd_transistor": transistor} if transistor else {}
+    return result | {"thd": thd,
             "crossing": model_fit.crossing([a for a, _ in thd], [100 * v for _, v in thd], 1.0),
             "offset": model_fit.offset_statistics([referred for *_, referred in rows]),
             "output_offset": model_fit.offset_statistics([output for _, output, _ in rows]),
