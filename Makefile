@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl logic layout model plot test typical signoff crossings sweeps clean
+.PHONY: all setup netlist rtl logic layout model plot test typical signoff crossings sweeps datasheet clean
 
-BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart
+BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart model logic flow
 
 all: netlist rtl layout model
 
@@ -21,7 +21,7 @@ test: setup netlist rtl layout model
 
 # the main job: every bench once at typical, then the results; a bench with a
 # missed or failed row is named at the end and makes the target fail
-typical: setup netlist rtl layout
+typical: setup netlist rtl layout model
 	@missed=""; \
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/natsym.toml $$bench --corner tt || missed="$$missed $$bench"; \
@@ -42,6 +42,16 @@ crossings: setup netlist rtl layout
 # distribution on the model filter; writes build/sweeps/ and doc/sweeps.rst
 sweeps: setup netlist rtl layout model
 	$(PYTHON) tools/model_sweeps.py
+
+# the README's results, the datasheet's tables and its plots, all from one
+# sign-off run of signoff/natsym.toml with biquad1's run beside it, and from
+# the sweeps; RUN and LABEL name the run
+RUN ?= build/signoff/natsym
+LABEL ?= signoff run signoff/natsym.toml
+datasheet:
+	$(PYTHON) tools/readme_results.py $(RUN) "$(LABEL)"
+	$(PYTHON) tools/datasheet.py $(RUN) build/sweeps "$(LABEL)"
+	$(PYTHON) tools/datasheet_plots.py $(RUN) build/sweeps doc/plots
 
 netlist: $(NETLISTS)
 

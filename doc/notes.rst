@@ -250,3 +250,37 @@ PDN-0185, because the stock grid's TopMetal1 straps need a core wider than
 54 um. The die is now 95 x 95 um with a 60 x 60 um core, about 20% used by
 43 cells (``flow``). Yosys also wrote a history file under HOME, so the flow
 script points XDG_STATE_HOME and XDG_RUNTIME_DIR into its own work folder.
+
+Model corner read high without the input loss and the coupling
+--------------------------------------------------------------
+
+The first model filter, with each cell's Gm, output conductance and
+capacitances and with every extracted capacitance of biquad1 taken to
+ground, put the -3 dB frequency 1.1%, 0.79% and 1.69% above the transistor
+filter's at tt, slow and fast (``model``). Two effects were missing. The
+pair's gate capacitance charges through the degenerated source, so each cell
+input also draws a conductance (0.47 nS at slow to 2.2 nS at fast) and its
+capacitive current lags. The extracted capacitance between signal nets
+(212 fF from x1p to x1n) loads a node by the difference of the two halves, not
+by their sum. The model now has the input conductance and the lagged gate
+capacitance, and the couplings are capacitors between the nets, which gave
+0.49%, 0.28% and 0.90% (``model``).
+
+Model distortion reads low against the transistors
+--------------------------------------------------
+
+The model's law is fitted to each cell's DC transfer curve, and at typical
+and full scale it gives 0.98% THD where one transient of the transistor filter
+with the extracted biquad1 gave 1.16% (``make sweeps``, which repeats that
+check at three amplitudes). The DC law does not carry the nonlinearity of the
+gate and junction capacitances or of the CMFB loads. THD from the model is
+therefore quoted beside the transistor points, and no row depends on it.
+
+Planted damping fault first described wrongly
+---------------------------------------------
+
+The first text of the damping-cell fault said that gm_0u96's Gm about doubles.
+The model bench on the faulted copy showed 1.113 uS becoming 1.63 uS at
+typical, about 1.5 times, with V_lin falling from 151 mV to 103 mV, and
+response_shape missed by 7.15 to 7.37 dB at the three corners. The patch's
+text now says about 1.5 times.

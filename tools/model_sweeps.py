@@ -338,7 +338,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / ".spiceinit").write_text("set num_threads=1\n")
+    # the transistor checks need the kit's compiled devices, which the
+    # sign-off loads for its own runs
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    devices = [osdi / f"{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    missing = [str(device) for device in devices if not device.is_file()]
+    if missing:
+        print(f"model_sweeps: no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    (OUT / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{device}'\n" for device in devices))
     os.environ["SPICE_USERINIT_DIR"] = str(OUT)
     if not model_bench.OSDI.is_file():
         print(f"model_sweeps: {model_bench.OSDI} is missing: run make model", file=sys.stderr)

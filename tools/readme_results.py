@@ -32,9 +32,11 @@ def main(argv):
              "biquad1 as extracted from its layout (capacitance only) beside the schematics "
              "of biquad2 and the bias block. signoff labels a figure \"on the schematic\" "
              "whenever any block of its run comes from a schematic, so every row of the whole "
-             "filter carries that label and the Source column repeats it, except capsym's figure "
-             "(\"configured\": a command bench on the extracted biquad1). Mismatch rows run 30 fixed-seed samples, whose range "
-             "is given.", "", table, "",
+             "filter carries that label and the Source column repeats it. The command benches "
+             "that simulate no schematic are labelled \"configured\": capsym (the extracted biquad1), "
+             "logic (the sequencer's RTL in Icarus) and flow (the routed sequencer). The model bench "
+             "compares the Verilog-A model with the transistor filter. Mismatch rows run 30 "
+             "fixed-seed samples, whose range is given. The datasheet's tables come from the same run.", "", table, "",
              "Figures per corner:", "",
              "| Row | " + " | ".join(corners) + " | Unit | Source |",
              "|---|" + "---|" * len(corners) + "---|---|"]

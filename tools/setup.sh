@@ -24,6 +24,7 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 python3 -c "import scipy" 2>/dev/null || python3 -m pip install -q scipy
 python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
 

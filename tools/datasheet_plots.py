@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from a sign-off run and the model sweeps.
+
+Usage: datasheet_plots.py RUN SWEEPS OUTDIR
+
+RUN is a run folder of signoff/natsym.toml (build/signoff/natsym), SWEEPS the
+folder that make sweeps fills (build/sweeps). Every input must be there.
+"""
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+SIZE = (6.0, 3.6)
+
+
+def columns(path, count):
+    """Rows of a whitespace-separated numeric file, each exactly count wide."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise SystemExit(f"{path}:{number}: expected {count} columns, got {len(fields)}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise SystemExit(f"{path}: no data")
+    return list(zip(*rows))
+
+
+def table(path, names):
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in names if name not in (reader.fieldnames or [])]
+        if missing:
+            raise SystemExit(f"{path}: no column {', '.join(missing)}")
+        rows = [[float(row[name]) for name in names] for row in reader]
+    if not rows:
+        raise SystemExit(f"{path}: no data")
+    return list(zip(*rows))
+
+
+def trim_codes(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"\s*f3db_khz_code(\d)\s*=\s*(\S+)", line)
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(range(8)):
+        raise SystemExit(f"{log}: codes {sorted(found)} instead of 0 to 7")
+    return [found[code] for code in range(8)]
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def response(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, transistor, model = table(run / "spec" / "model" / corner / "model_response.csv",
+                                             ["frequency_hz", "transistor_db", "model_db"])
+        axes.semilogx(frequency, transistor, color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.semilogx(frequency, model, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_ylim(-80, 5)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out / "response.png")
+
+
+def trim(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        axes.plot(range(8), trim_codes(run / "spec" / "trim" / corner / "run.log"), marker="o",
+                  color=COLOURS[corner], label=corner)
+    axes.axhspan(4.7, 5.3, color="grey", alpha=0.15, label="4.7 to 5.3 kHz")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("-3 dB frequency (kHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "trim.png")
+
+
+def noise(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, density = columns(run / "spec" / "noise" / corner / "noise_density.txt", 2)
+        axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "noise.png")
+
+
+def wakeup(run, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    for corner in CORNERS:
+        data = columns(run / "spec" / "wakeup" / corner / "wakeup_wave.txt", 8)
+        time_us = [1e6 * value for value in data[0]]
+        top.plot(time_us, data[1], color=COLOURS[corner], label=corner)
+        if corner == "slow":
+            bottom.plot(time_us, data[5], color="black", label="ready (slow)")
+            bottom.plot(time_us, data[3], color="tab:red", label="short (slow)")
+            bottom.plot(time_us, data[7], color="tab:purple", linestyle=":", label="bias_good (slow)")
+    top.set_ylabel("output (mV, differential)")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("logic (V)")
+    bottom.set_xlabel("time (us), enable rises at 50 us")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend(fontsize=7, loc="center right")
+    save(figure, out / "wakeup.png")
+
+
+def thd(sweeps, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        amplitude, _, percent = table(sweeps / f"thd_{corner}.csv", ["amplitude_mvpp", "thd_db", "thd_pct"])
+        axes.semilogy(amplitude, percent, marker=".", color=COLOURS[corner], label=f"{corner}, model")
+    amplitude, _, percent = table(sweeps / "thd_transistor_tt.csv", ["amplitude_mvpp", "thd_db", "thd_pct"])
+    axes.semilogy(amplitude, percent, linestyle="none", marker="o", markerfacecolor="none",
+                  color=COLOURS["tt"], label="tt, transistors")
+    axes.axvline(160, color="grey", linestyle=":", label="full scale")
+    axes.set_xlabel("input amplitude at 1 kHz (mVpp, differential)")
+    axes.set_ylabel("THD (%)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "thd.png")
+
+
+def offset(sweeps, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = sweeps / f"offset_{corner}.csv"
+        _, _, referred = table(path, ["draw", "output_offset_mv", "input_referred_offset_mv"])
+        axes.hist(referred, bins=30, histtype="step", color=COLOURS[corner],
+                  label=f"{corner}, {len(referred)} draws")
+    axes.set_xlabel("input-referred offset (mV)")
+    axes.set_ylabel("draws")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "offset.png")
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit(__doc__)
+    run, sweeps, out = (Path(argument) for argument in argv[1:])
+    out.mkdir(parents=True, exist_ok=True)
+    response(run, out)
+    trim(run, out)
+    noise(run, out)
+    wakeup(run, out)
+    thd(sweeps, out)
+    offset(sweeps, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
