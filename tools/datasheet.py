@@ -21,8 +21,8 @@ MIXED = "transistors, biquad1 extracted"
 VIEWS = {
     "capsym": "biquad1 extracted",
     "model": "model against transistors, biquad1 extracted",
-    "logic": "RTL in Icarus",
-    "flow": "routed sequencer",
+    "logic": "RTL in Icarus, no corner",
+    "flow": "routed sequencer, worst of its own slow and fast corners",
 }
 
 
@@ -68,10 +68,13 @@ def limit(spec):
 def figure_cell(entries, corner):
     picked = [float(e["value"]) for e in entries
               if e["where"] == corner or e["where"].startswith((corner + " ", corner + ","))]
+    def number(value):
+        return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
     if len(picked) == 1:
-        return f"{picked[0]:.4g}"
+        return number(picked[0])
     if picked:
-        return f"{min(picked):.4g} to {max(picked):.4g}"
+        return f"{number(min(picked))} to {number(max(picked))}"
     return ""
 
 
@@ -97,7 +100,7 @@ def rows_table(config, run):
         entries = by_row.get(spec["name"], [])
         cells = [figure_cell(entries, corner) for corner in CORNERS]
         if config.endswith("biquad1.toml"):
-            view = "biquad1 extracted"
+            view = "biquad1 layout" if bench == "rules" else "biquad1 extracted"
         else:
             view = VIEWS.get(bench, MIXED)
         condition = spec["about"]

@@ -149,7 +149,7 @@ def offset(sweeps, out):
         path = sweeps / f"offset_{corner}.csv"
         _, _, referred = table(path, ["draw", "output_offset_mv", "input_referred_offset_mv"])
         axes.hist(referred, bins=30, histtype="step", color=COLOURS[corner],
-                  label=f"{corner}, {len(referred)} draws")
+                  label=f"{corner}, model, {len(referred)} draws")
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("draws")
     axes.grid(True, alpha=0.3)
