@@ -124,6 +124,7 @@ their absence stops the set-up with a message).
 | `make layout` | draws biquad1 with Magic into `build/layout/biquad1.gds` |
 | `make plot` | redraws the layout picture `doc/biquad1.png` from that GDS |
 | `make model` | compiles the Verilog-A transconductor model with OpenVAF |
+| `make flow_plot` | redraws the picture of the routed sequencer, `doc/natsym_wake.png` |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
 | `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` |
