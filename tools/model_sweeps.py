@@ -44,10 +44,9 @@ VARIANT_OF = {"in": "1u26", "int": "1u26", "fb": "1u26"}
 DAMPING = {1: "2u33", 2: "0u96"}
 
 THD_CONTROL = """\
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+{options}
 .control
-pre_osdi {osdi}
-alterparam amp={amp}
+{preamble}alterparam amp={amp}
 alterparam fsig={frequency}
 reset
 tran {step} {stop} {start} {step}
@@ -59,22 +58,8 @@ wrdata wave.txt vod
 .endc
 .end
 """
-
-TRANSISTOR_THD_CONTROL = """\
-.option method=gear reltol=1e-5
-.control
-alterparam amp={amp}
-alterparam fsig={frequency}
-reset
-tran {step} {stop} {start} {step}
-linearize v(outp) v(outn)
-let vod = v(outp)-v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt vod
-.endc
-.end
-"""
+MODEL_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+TRANSISTOR_OPTIONS = ".option method=gear reltol=1e-5"
 
 OFFSET_CONTROL = """\
 .control
@@ -118,40 +103,37 @@ def run_bench(corner):
     return time.monotonic() - started
 
 
-def thd_point(corner, data, parameters_file, amplitude_mvpp):
-    folder = OUT / corner / "thd" / f"{amplitude_mvpp:g}mvpp"
+def thd_control(amplitude_mvpp, options, preamble=""):
     period = 1 / FREQUENCY_HZ
-    control = THD_CONTROL.format(osdi=model_bench.OSDI, amp=amplitude_mvpp / 2000, frequency=FREQUENCY_HZ,
-                                 step=STEP_S, stop=(SETTLE_PERIODS + RECORD_PERIODS) * period,
-                                 start=SETTLE_PERIODS * period)
-    model_bench.run_deck(folder, "thd", model_bench.model_deck(parameters_file, data["vdd"], data["dvdd"],
-                                                               data["temp"], control=control), ["wave.txt"])
+    return THD_CONTROL.format(options=options, preamble=preamble, amp=amplitude_mvpp / 2000,
+                              frequency=FREQUENCY_HZ, step=STEP_S,
+                              stop=(SETTLE_PERIODS + RECORD_PERIODS) * period, start=SETTLE_PERIODS * period)
+
+
+def run_thd(folder, deck):
+    model_bench.run_deck(folder, "thd", deck, ["wave.txt"])
     wave = model_bench.table(folder / "wave.txt", 2)
-    count = int(round(RECORD_PERIODS * period / STEP_S))
+    count = int(round(RECORD_PERIODS / FREQUENCY_HZ / STEP_S))
     if len(wave) < count:
         raise BenchError(f"{folder}: {len(wave)} samples, {count} expected")
     return model_fit.thd(wave[:count, 0], wave[:count, 1], FREQUENCY_HZ)
 
 
+def thd_point(corner, data, parameters_file, amplitude_mvpp):
+    control = thd_control(amplitude_mvpp, MODEL_OPTIONS, f"pre_osdi {model_bench.OSDI}\n")
+    deck = model_bench.model_deck(parameters_file, data["vdd"], data["dvdd"], data["temp"], control=control)
+    return run_thd(OUT / corner / "thd" / f"{amplitude_mvpp:g}mvpp", deck)
+
+
 def transistor_thd_point(corner, amplitude_mvpp):
-    folder = OUT / corner / "thd_transistor" / f"{amplitude_mvpp:g}mvpp"
-    period = 1 / FREQUENCY_HZ
     environment = {"header": OUT / corner / "header.spice", "netlist": OUT / corner / "cells.spice"}
     for path in environment.values():
         if not path.is_file():
             raise BenchError(f"no {path}: the model bench did not run at {corner}")
-    control = TRANSISTOR_THD_CONTROL.format(amp=amplitude_mvpp / 2000, frequency=FREQUENCY_HZ, step=STEP_S,
-                                            stop=(SETTLE_PERIODS + RECORD_PERIODS) * period,
-                                            start=SETTLE_PERIODS * period)
     deck = (f"* natsym at mid code, extracted biquad1, {amplitude_mvpp:g} mVpp at 1 kHz\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
-            + model_bench.harness(model=False) + control)
-    model_bench.run_deck(folder, "thd", deck, ["wave.txt"])
-    wave = model_bench.table(folder / "wave.txt", 2)
-    count = int(round(RECORD_PERIODS * period / STEP_S))
-    if len(wave) < count:
-        raise BenchError(f"{folder}: {len(wave)} samples, {count} expected")
-    return model_fit.thd(wave[:count, 0], wave[:count, 1], FREQUENCY_HZ)
+            + model_bench.harness(model=False) + thd_control(amplitude_mvpp, TRANSISTOR_OPTIONS))
+    return run_thd(OUT / corner / "thd_transistor" / f"{amplitude_mvpp:g}mvpp", deck)
 
 
 def offset_draws(corner, data, parameters_file):
