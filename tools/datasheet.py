@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from readme_results import at_corner, number, values
+
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CORNERS = ["tt", "slow", "fast"]
@@ -36,15 +38,6 @@ def specs(config):
     return rows + data.get("spec", [])
 
 
-def values(run):
-    path = run / "spec" / "values.csv"
-    with open(path) as handle:
-        found = list(csv.DictReader(handle))
-    if not found:
-        raise SystemExit(f"no figures in {path}")
-    return found
-
-
 def statuses(run):
     """Status of each row by its description, from the run's table."""
     found = {}
@@ -66,11 +59,7 @@ def limit(spec):
 
 
 def figure_cell(entries, corner):
-    picked = [float(e["value"]) for e in entries
-              if e["where"] == corner or e["where"].startswith((corner + " ", corner + ","))]
-    def number(value):
-        return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
-
+    picked = at_corner(entries, corner)
     if len(picked) == 1:
         return number(picked[0])
     if picked:
@@ -122,15 +111,19 @@ def run_log(run, bench, corner):
     return found
 
 
+def trim_codes(run, corner):
+    """-3 dB frequency in kHz at codes 0 to 7, from the trim bench's log."""
+    log = run_log(run, "trim", corner)
+    missing = [code for code in range(8) if f"f3db_khz_code{code}" not in log]
+    if missing:
+        raise SystemExit(f"trim at {corner}: no f3db_khz_code{missing[0]}")
+    return [log[f"f3db_khz_code{code}"] for code in range(8)]
+
+
 def trim_table(run):
     logs = {corner: run_log(run, "trim", corner) for corner in CORNERS}
-    rows = []
-    for code in range(8):
-        name = f"f3db_khz_code{code}"
-        for corner in CORNERS:
-            if name not in logs[corner]:
-                raise SystemExit(f"trim at {corner}: no {name}")
-        rows.append([str(code)] + [f"{logs[corner][name]:.3f}" for corner in CORNERS])
+    codes = {corner: trim_codes(run, corner) for corner in CORNERS}
+    rows = [[str(code)] + [f"{codes[corner][code]:.3f}" for corner in CORNERS] for code in range(8)]
     rows.append(["best code"] + [f"{logs[corner]['best_code']:.0f}" for corner in CORNERS])
     rows.append(["range left beyond it (%)"] + [f"{logs[corner]['trim_range_left_pct']:.1f}"
                                                 for corner in CORNERS])

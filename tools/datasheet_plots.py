@@ -7,7 +7,6 @@ RUN is a run folder of signoff/natsym.toml (build/signoff/natsym), SWEEPS the
 folder that make sweeps fills (build/sweeps). Every input must be there.
 """
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -15,6 +14,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from datasheet import trim_codes  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -48,17 +49,6 @@ def table(path, names):
     return list(zip(*rows))
 
 
-def trim_codes(log):
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        match = re.match(r"\s*f3db_khz_code(\d)\s*=\s*(\S+)", line)
-        if match:
-            found[int(match.group(1))] = float(match.group(2))
-    if sorted(found) != list(range(8)):
-        raise SystemExit(f"{log}: codes {sorted(found)} instead of 0 to 7")
-    return [found[code] for code in range(8)]
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -84,7 +74,7 @@ def response(run, out):
 def trim(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        axes.plot(range(8), trim_codes(run / "spec" / "trim" / corner / "run.log"), marker="o",
+        axes.plot(range(8), trim_codes(run, corner), marker="o",
                   color=COLOURS[corner], label=corner)
     axes.axhspan(4.7, 5.3, color="grey", alpha=0.15, label="4.7 to 5.3 kHz")
     axes.set_xlabel("trim code")

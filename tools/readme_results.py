@@ -14,13 +14,25 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
+def values(run):
+    path = run / "spec" / "values.csv"
+    with open(path) as handle:
+        found = list(csv.DictReader(handle))
+    if not found:
+        raise SystemExit(f"no figures in {path}")
+    return found
+
+
+def at_corner(entries, corner):
+    """The figures of one row at one corner, samples and swept values included."""
+    return [float(entry["value"]) for entry in entries
+            if entry["where"] == corner or entry["where"].startswith((corner + " ", corner + ","))]
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "natsym"
     table = (run / "spec" / "table.md").read_text().strip()
-    with open(run / "spec" / "values.csv") as handle:
-        values = list(csv.DictReader(handle))
-    if not values:
-        raise SystemExit(f"no figures in {run / 'spec' / 'values.csv'}")
+    figures = values(run)
     label = argv[2] if len(argv) > 2 else "signoff run signoff/natsym.toml"
     # the commit of the checkout that made the run, which is not this one when
     # the run comes from a fresh clone
@@ -29,7 +41,7 @@ def main(argv):
 
     corners = ["tt", "slow", "fast"]
     rows = {}
-    for entry in values:
+    for entry in figures:
         rows.setdefault(entry["row"], []).append(entry)
     lines = [BEGIN, "",
              f"From `{label}` on commit {commit}. The whole filter's benches simulate "
@@ -47,8 +59,7 @@ def main(argv):
     for row, entries in rows.items():
         cells = []
         for corner in corners:
-            picked = [float(e["value"]) for e in entries
-                      if e["where"] == corner or e["where"].startswith((corner + " ", corner + ","))]
+            picked = at_corner(entries, corner)
             if len(picked) == 1:
                 cells.append(number(picked[0]))
             elif picked:
