@@ -3,8 +3,8 @@
 .include benches/sequencer.inc
 
 * ngspice lower-cases the path in sim_args, so the compiled sequencer is named
-* relative to the working folder, which the control section moves to build/rtl
-* before the first analysis (d_cosim opens it then)
+* relative to the run folder, where the control section links it before the
+* first analysis (d_cosim opens it then)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["natsym_wake.vvp"]
 .option method=gear reltol=1e-4
 .save i(vdd) v(bias_en) v(short) v(dvdd)
@@ -19,7 +19,7 @@ rlt1 0 trim1 1k
 rlt0 0 trim0 1k
 
 .control
-cd $ROOT/build/rtl
+shell ln -sf $ROOT/build/rtl/natsym_wake.vvp natsym_wake.vvp
 tran 1u 300u
 meas tran idd avg i(vdd) from=200u to=300u
 meas tran bias_en_v find v(bias_en) at=300u
