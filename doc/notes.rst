@@ -284,3 +284,13 @@ The model bench on the faulted copy showed 1.113 uS becoming 1.63 uS at
 typical, about 1.5 times, with V_lin falling from 151 mV to 103 mV, and
 response_shape missed by 7.15 to 7.37 dB at the three corners. The patch's
 text now says about 1.5 times.
+
+Transistor THD points found no devices
+--------------------------------------
+
+The first ``make sweeps`` with THD points on the transistor filter stopped on
+"Unknown model type psp103va". The sweeps give ngspice their own start-up file,
+which set only one thread, while the sign-off's start-up file also loads the
+PDK's compiled devices. The sweeps' start-up file now loads them too, and
+fails when one is missing. The next run gave 0.27%, 1.16% and 5.86% THD at 80,
+160 and 320 mVpp (``make sweeps``, tt).
