@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl logic layout model plot test typical signoff crossings sweeps datasheet clean
+.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet clean
 
 BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart model logic flow
 
@@ -98,8 +98,6 @@ logic:
 # the picture in doc/, remade by hand after a layout change
 plot: build/layout/biquad1.gds
 	$${PYTHON_EXE:-python3} layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad1.png 600
-
-.PHONY: flow flow_plot
 
 # the sequencer through the kit's OpenROAD flow into build/flow, and its
 # routed timing at slow and fast
