@@ -36,12 +36,12 @@ signoff: setup netlist rtl layout model
 # every bench of the whole filter at the crossings of the specification's
 # ranges, outside the sign-off; writes doc/crossings.rst
 crossings: setup netlist rtl layout
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) crossings/crossings.py
 
 # the model bench at each corner, then THD against amplitude and the offset
 # distribution on the model filter; writes build/sweeps/ and doc/sweeps.rst
 sweeps: setup netlist rtl layout model
-	$(PYTHON) tools/model_sweeps.py
+	$(PYTHON) model/model_sweeps.py
 
 # the README's results, the datasheet's tables and its plots, all from one
 # sign-off run of signoff/natsym.toml with biquad1's run beside it, and from
@@ -49,9 +49,9 @@ sweeps: setup netlist rtl layout model
 RUN ?= build/signoff/natsym
 LABEL ?= signoff run signoff/natsym.toml
 datasheet:
-	$(PYTHON) tools/readme_results.py $(RUN) "$(LABEL)"
-	$(PYTHON) tools/datasheet.py $(RUN) build/sweeps "$(LABEL)"
-	$(PYTHON) tools/datasheet_plots.py $(RUN) build/sweeps doc/plots
+	$(PYTHON) doc/readme_results.py $(RUN) "$(LABEL)"
+	$(PYTHON) doc/datasheet.py $(RUN) build/sweeps "$(LABEL)"
+	$(PYTHON) doc/datasheet_plots.py $(RUN) build/sweeps doc/plots
 
 netlist: $(NETLISTS)
 
@@ -93,7 +93,7 @@ build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
 
 # the sequencer's self-checking bench and reset test, logs in build/logic
 logic:
-	$(PYTHON) tools/logic.py
+	$(PYTHON) tb/logic.py
 
 # the picture in doc/, remade by hand after a layout change
 plot: build/layout/biquad1.gds

@@ -3,7 +3,7 @@
 .include benches/static_logic.inc
 .option method=gear reltol=1e-4
 
-* every node is saved, so that tools/inner_nets.py finds the inner nets of a
+* every node is saved, so that benches/inner_nets.py finds the inner nets of a
 * drawn block under their extracted names as well as their schematic ones
 .control
 op

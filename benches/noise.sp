@@ -5,7 +5,7 @@
 * the input is referred to one half's source: the other half's source is
 * quiet, so that source alone is the differential input
 
-* tools/noise_shares.py splits the output noise by device role from the
+* benches/noise_shares.py splits the output noise by device role from the
 * instance names of the schematic, so the shares mean something only on the
 * schematic (signoff sim with --schematic); the devices of a drawn block are
 * renumbered and land in the unassigned share, while the total stays exact

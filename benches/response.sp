@@ -5,7 +5,7 @@
 
 * every node is saved: the inner nets of a drawn block carry their extracted
 * names in the sign-off and their schematic names in a schematic run, and
-* tools/inner_nets.py finds either in the raw file
+* benches/inner_nets.py finds either in the raw file
 .control
 alterparam acd=1
 reset

@@ -235,7 +235,7 @@ Minor findings of the third review:
    * - Signoff renumbers the devices of an extracted netlist, so device
        probes would void the runs once biquad1 is extracted.
      - The response and mismatch benches take the saturation margins and
-       the CMFB load shares from net voltages through ``tools/inner_nets.py``,
+       the CMFB load shares from net voltages through ``benches/inner_nets.py``,
        which finds each net under its schematic name or its flat extracted
        name, and the layout labels every probed inner net in the top cell.
        The noise shares are read by instance name and are meaningful on the

@@ -129,7 +129,7 @@ Probed inner nets
 
 The ``response`` and ``mismatch`` benches read the inner nets sp, sn, ts_p,
 ts_n, lf_p, lf_n, lc_p and lc_n of every transconductor by name, through
-``tools/inner_nets.py``. The sign-off names an extracted net after its
+``benches/inner_nets.py``. The sign-off names an extracted net after its
 schematic net only where LVS matches it to exactly one, and xgin and xgfb are
 identical cells, so their inner nets came out unnamed. Each of these nets of
 each cell therefore carries a label in the top cell, on its first Metal3
@@ -160,14 +160,14 @@ metal_space_violations       at most 0    0
 =========================== ============ ========== ========== ==========
 
 ``imbalance_block`` comes from the ``capsym`` bench, which runs
-``tools/capsym.py`` on the extracted netlist. The worst node is x2 (0.0018%)
+``layout/capsym.py`` on the extracted netlist. The worst node is x2 (0.0018%)
 and x1 reads 0.0014%. The rules figures come from the ``rules`` bench, which
-runs ``tools/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
+runs ``layout/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
 nearest substrate tie, and the closest space beside a wide line is on Metal4
 (M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
 corner, so they are given once.
 
-``tools/rules.py`` measures LU.b on every part of each N+ area, which is
+``layout/rules.py`` measures LU.b on every part of each N+ area, which is
 stricter than the PDK's deck, where one part within reach clears the area.
 On this layout both find no violation, and the deck and the script disagree on
 no shape. The script does not measure LU.a, which only the deck checks.

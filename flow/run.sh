@@ -49,6 +49,6 @@ for corner in slow fast; do
     logged "sta_$corner" "$openroad" -exit -no_init -threads 1 "$root/flow/sta.tcl"
 done
 
-python3 "$root/tools/flow_figures.py" \
+python3 "$root/flow/flow_figures.py" \
   --timing slow="$work/sta_slow.log" --timing fast="$work/sta_fast.log" \
   --route-report "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log"

@@ -1,7 +1,7 @@
 * natsym model: two Tow-Thomas biquads of gm_model cells, pin for pin with natsym
 * the .model cards gm_1u26_model, gm_2u33_model and gm_0u96_model and the
 * parameters c_x1p to c_x4n come from a model_parameters.spice written by
-* tools/model_bench.py; vos_* are the cells' own offsets, zero unless drawn
+* model/model_bench.py; vos_* are the cells' own offsets, zero unless drawn
 
 .subckt biquad1_model inp inn outp outn vcm vss vos_in=0 vos_damp=0 vos_int=0 vos_fb=0
 nin inp inn x1p x1n vcm gm_1u26_model voffset={vos_in}

@@ -4,12 +4,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "layout"))
 import capsym  # noqa: E402
 from script_run import figures, run_script  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "tools" / "capsym.py"
+SCRIPT = ROOT / "layout" / "capsym.py"
 
 # one 28.8 um unit: 1.5 fF/um^2 times the area (0.9 and 1.1 times at bcs and
 # wcs) plus 0.04 fF/um of perimeter

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "crossings"))
 import crossings  # noqa: E402
 
 PRINTED = """restart fast dvdd=1.08 vdd=1.08: good_at=1.3035e-05, bias_good_us=13.035

@@ -4,12 +4,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "flow"))
 import flow_figures  # noqa: E402
 from script_run import figures, run_script  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "tools" / "flow_figures.py"
+SCRIPT = ROOT / "flow" / "flow_figures.py"
 REPORT = CASES / "flow_route_drc.rpt"
 ROUTE_LOG = CASES / "flow_route.log"
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import inner_nets  # noqa: E402
 
 FLOOR_MV = 4 * 8.617e-5 * 343.15 * 1000
@@ -122,7 +122,7 @@ def test_garbled_ascii_fails(tmp_path):
 
 
 def test_missing_file_fails_the_command(tmp_path):
-    run = subprocess.run([sys.executable, str(ROOT / "tools" / "inner_nets.py"), "headroom",
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "inner_nets.py"), "headroom",
                           str(tmp_path / "absent.raw")], capture_output=True, text=True)
     assert run.returncode != 0 and "=" not in run.stdout
 

@@ -4,12 +4,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tb"))
 import logic  # noqa: E402
 from script_run import figures, run_script  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "tools" / "logic.py"
+SCRIPT = ROOT / "tb" / "logic.py"
 BENCH_LOG = (CASES / "logic_bench_known.log").read_text()
 RESET_LOG = (CASES / "logic_reset_known.log").read_text()
 

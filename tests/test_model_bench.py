@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "layout"))
 import capsym  # noqa: E402
 import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
@@ -159,7 +160,7 @@ def test_spot_takes_the_nearest_point():
 
 def test_command_without_its_environment_fails():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    completed = subprocess.run([sys.executable, str(ROOT / "tools" / "model_bench.py")], env=environment,
+    completed = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], env=environment,
                                capture_output=True, text=True, check=False)
     assert completed.returncode != 0
     assert "f3db_error_pct" not in completed.stdout

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import noise_shares  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -98,6 +98,6 @@ def test_garbled_line_fails(tmp_path):
 
 
 def test_missing_file_fails_the_command(tmp_path):
-    run = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_shares.py"), str(tmp_path / "absent.txt")],
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_shares.py"), str(tmp_path / "absent.txt")],
                          capture_output=True, text=True)
     assert run.returncode != 0

@@ -5,11 +5,11 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 from script_run import figures, run_script  # noqa: E402
 
-SCRIPT = ROOT / "tools" / "rules.py"
+SCRIPT = ROOT / "layout" / "rules.py"
 ACTIV, PSD, NWELL, METAL1, METAL3, TOPMETAL2 = (1, 0), (14, 0), (31, 0), (8, 0), (30, 0), (134, 0)
 
 
