@@ -64,9 +64,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | buil
 
 layout: build/layout/biquad1.gds build/lvs/biquad1.spice
 
-build/layout/biquad1.gds: layout/biquad1.tcl layout/extblock.py | build/layout
+build/layout/biquad1.gds: layout/biquads.tcl layout/transconductor.tcl layout/extblock.py | build/layout
 	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/biquad1.tcl </dev/null
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/biquads.tcl </dev/null
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
 # the schematic that LVS compares with: biquad1 over its leaf netlists

@@ -1,7 +1,7 @@
 Layout of biquad1
 =================
 
-Biquad1 is drawn by ``layout/biquad1.tcl`` in Magic with the PDK's device
+Biquad1 is drawn by ``layout/biquads.tcl`` in Magic with the PDK's device
 generators and via procedures, and ``make layout`` writes
 ``build/layout/biquad1.gds``. ``layout/extblock.py`` then adds EXTBlock over
 every rppd, because Magic's GDS output leaves that layer out and the
