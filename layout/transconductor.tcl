@@ -294,8 +294,10 @@ set gm_rail_pitch 1.0
 set gm_spine_start 16.0
 set gm_ports {inp inn outp outn}
 
-# inner nets that the benches probe by name
-set gm_probed {sp sn ts_p ts_n lf_p lf_n lc_p lc_n}
+# inner nets labelled in the top cell, for the benches' probes and capsym's
+# net pairs
+set gm_probed {sp sn ts_p ts_n lf_p lf_n lc_p lc_n ds1_p ds1_n ds2_p ds2_n ds3_p ds3_n
+    da db tda tdb cmc cms dc_c dc_s dmid}
 
 # the kit's grid is 5 nm, so a scaled bar is rounded to it
 proc on_grid {length} {
