@@ -95,7 +95,12 @@ the DDA pair, the degeneration banks, and the NMOS (trim switches and the load
 fingers stacked in columns). Every rppd bank ends in a shorted dummy bar on
 vss at each side. Each device terminal drops on Metal2 to a Metal3 rail in
 the channel next to its row, and a net that uses several channels is joined
-by a Metal4 spine beside the axis.
+by a Metal4 spine beside the axis. The two nets of a differential pair (sp and
+sn, ds1_p and ds1_n, da and db and the rest) share one track of a channel, the
+p net left of the axis and the n net right of it, so that each half has the
+same neighbours and the same drop lengths as its mirror image. A net that is
+its own mirror image (dmid, cmc, cms and the bias lines) and a port on its
+first rail, which crosses the axis, keep a track of their own.
 
 The well of the PMOS row, the well of each pair device (on its source) and
 the well of each DDA pair (on its tail node) are each closed by a ring of n
@@ -151,8 +156,8 @@ section comes from the extracted layout.
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
-cmrr_5khz_block (dB)         at least 50  79.20      78.42      80.33
-imbalance_block (%)          at most 0.2  0.0018
+cmrr_5khz_block (dB)         at least 50  84.47      83.70      85.71
+imbalance_block (%)          at most 0.2  0.0081
 lub_margin (um)              at least 0   0.22
 lub_violations               at most 0    0
 metal_space_margin (um)      at least 0   0.16
@@ -160,8 +165,8 @@ metal_space_violations       at most 0    0
 =========================== ============ ========== ========== ==========
 
 ``imbalance_block`` comes from the ``capsym`` bench, which runs
-``layout/capsym.py`` on the extracted netlist. The worst node is x2 (0.0018%)
-and x1 reads 0.0014%. The rules figures come from the ``rules`` bench, which
+``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0081%)
+and x2 reads 0.00002%. The rules figures come from the ``rules`` bench, which
 runs ``layout/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
 nearest substrate tie, and the closest space beside a wide line is on Metal4
 (M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
@@ -181,13 +186,13 @@ the MIM at its typical value.
 ======= ============ ==============
 Half     wiring (fF)  total (pF)
 ======= ============ ==============
-x1p      1231.32      41.1919
-x1n      1230.81      41.1914
-outp     976.04       40.9366
-outn     976.72       40.9373
+x1p      1212.36      41.1729
+x1n      1215.39      41.1760
+outp     961.63       40.9222
+outn     961.63       40.9222
 ======= ============ ==============
 
-The halves of x1 differ by 0.52 fF and those of x2 by 0.68 fF.  Part of the
+The halves of x1 differ by 3.03 fF and those of x2 by 0.006 fF.  Part of the
 wiring lies between the two halves of a node and between x1 and x2 of the
 same side, mostly along the trunks.
 
@@ -214,6 +219,35 @@ These come from ``signoff sim signoff/natsym.toml response --corner
 tt,slow,fast`` on the present layout. The whole filter's other rows, with the
 extracted biquad1, are in the README's results table, from the last sign-off
 run.
+
+Symmetry inside the cells
+-------------------------
+
+Every device of a transconductor is mirrored exactly about the cell's axis,
+but in the layout as landed at feccc12 each channel stacked its nets sorted by
+name, so sp and sn, ds1_p and ds1_n and every other pair sat on different
+tracks, with different neighbours and drop lengths (R5.2 of the design
+review). The block CMRR at 5 kHz follows each step below, from
+``signoff run signoff/biquad1.toml`` on the extracted layout. The worst inner
+pair is the largest half-to-half difference of the extracted wiring
+capacitance of a net pair inside a transconductor (the capacitance between
+the two nets of the pair left out), read from the same run's extracted
+netlist.
+
+=============================== ======== ======== ======== ===============================
+Step (run)                       tt (dB)  slow     fast     worst inner pair
+=============================== ======== ======== ======== ===============================
+landed (feccc12)                 79.20    78.42    80.33    sp/sn, 3.25 fF
+one track per pair               84.47    83.70    85.71    da/db, 0.98 fF (sp/sn 0.67 fF)
+=============================== ======== ======== ======== ===============================
+
+The landed figures are those of the Results section as it stood at feccc12;
+the worst pair at feccc12 was read from ``signoff run signoff/biquad1.toml
+--only pex`` on that commit. With one track per pair, ds1, ds2, ds3, lc, lf,
+ts and tda/tdb differ by at most 0.005 fF. What remains is da/db of the CMFB
+amplifier (0.98 fF), sp/sn (0.67 fF), the biquad's inputs inp/inn (1.27 fF)
+and the integrating node x1 (3.03 fF between x1p and x1n, from 0.5 fF at
+feccc12, still 0.008% of the node and within imbalance_block).
 
 Planted fault
 -------------

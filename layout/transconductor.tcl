@@ -371,6 +371,7 @@ proc draw_gm {name rscale iscale bias} {
     # bands: the lower part of channel r takes row r's upward terminals,
     # the upper part of channel r+1 its downward ones
     set bands [dict create]
+    set mirror_pairs [dict create]
     set pairs {}
     set r 0
     foreach row $rows {
@@ -379,6 +380,7 @@ proc draw_gm {name rscale iscale bias} {
             foreach lt [lindex $item 2] rt [lindex $item 3] {
                 set band [expr {[lindex $lt 3] eq "up" ? "$r lower" : "[expr {$r + 1}] upper"}]
                 dict lappend bands $band [lindex $lt 0] [lindex $rt 0]
+                dict lappend mirror_pairs $band [list [lindex $lt 0] [lindex $rt 0]]
                 lappend pairs [lindex $lt 0] [lindex $rt 0]
             }
         }
@@ -386,11 +388,67 @@ proc draw_gm {name rscale iscale bias} {
             lassign $tap type side left right
             set band [expr {$side in {top ring} ? "$r lower" : "[expr {$r + 1}] upper"}]
             dict lappend bands $band $left $right
+            dict lappend mirror_pairs $band [list $left $right]
             lappend pairs $left $right
         }
         incr r
     }
     foreach band [dict keys $bands] {dict set bands $band [lsort -unique [dict get $bands $band]]}
+    set band_order {}
+    foreach r [lsort -integer [lsort -unique [lmap b [dict keys $bands] {lindex $b 0}]]] {
+        foreach part {upper lower} {
+            if {[dict exists $bands "$r $part"]} {lappend band_order "$r $part"}
+        }
+    }
+
+    # tracks: a differential pair shares one track, its p net left of the axis
+    # and its n net right of it, so both see the same neighbours and drops.
+    # A net that is its own mirror image, and a port on its first rail, which
+    # crosses the axis, keep a track of their own.
+    set own_image $fixed
+    dict for {band items} $mirror_pairs {
+        foreach item $items {
+            lassign $item left right
+            if {$left eq $right} {lappend own_image $left}
+        }
+    }
+    set port_band [dict create]
+    foreach band $band_order {
+        foreach net [dict get $bands $band] {
+            if {$net in $gm_ports && ![dict exists $port_band $net]} {dict set port_band $net $band}
+        }
+    }
+    set tracks [dict create]
+    foreach band $band_order {
+        set candidates {}
+        foreach item [lsort -unique [dict get $mirror_pairs $band]] {
+            lassign $item left right
+            set alone 0
+            foreach net $item {
+                if {$net in $own_image || ([dict exists $port_band $net] && [dict get $port_band $net] eq $band)} {set alone 1}
+            }
+            if {!$alone} {lappend candidates $item}
+        }
+        set uses [dict create]
+        foreach item $candidates {foreach net $item {dict incr uses $net}}
+        set partner [dict create]
+        foreach item $candidates {
+            lassign $item left right
+            if {[dict get $uses $left] == 1 && [dict get $uses $right] == 1} {
+                dict set partner $left $right
+                dict set partner $right {}
+            }
+        }
+        set list {}
+        foreach net [dict get $bands $band] {
+            if {![dict exists $partner $net]} {
+                lappend list [list $net]
+            } elseif {[dict get $partner $net] ne ""} {
+                lappend list [list $net [dict get $partner $net]]
+            }
+        }
+        dict set tracks $band $list
+    }
 
     # spines for nets that span bands and are not on the axis lines
     set count [dict create]
@@ -454,8 +512,8 @@ proc draw_gm {name rscale iscale bias} {
     set channel_bottom {}
     set origins {}
     for {set r 0} {$r <= [llength $rows]} {incr r} {
-        set upper [expr {[dict exists $bands "$r upper"] ? [llength [dict get $bands "$r upper"]] : 0}]
-        set lower [expr {[dict exists $bands "$r lower"] ? [llength [dict get $bands "$r lower"]] : 0}]
+        set upper [expr {[dict exists $tracks "$r upper"] ? [llength [dict get $tracks "$r upper"]] : 0}]
+        set lower [expr {[dict exists $tracks "$r lower"] ? [llength [dict get $tracks "$r lower"]] : 0}]
         set height [expr {3 * $margin + ($upper + $lower) * $gm_rail_pitch}]
         lappend channel_top $top
         set top [expr {$top - $height}]
@@ -556,16 +614,16 @@ proc draw_gm {name rscale iscale bias} {
 
     # rails, drops, spines and the axis lines
     set rail_y [dict create]
-    dict for {band nets} $bands {
+    dict for {band list} $tracks {
         lassign $band r part
         set k 0
-        foreach net $nets {
+        foreach track $list {
             if {$part eq "upper"} {
                 set y [expr {[lindex $channel_top $r] - $margin - 0.2 - $k * $gm_rail_pitch}]
             } else {
                 set y [expr {[lindex $channel_bottom $r] + $margin + 0.2 + $k * $gm_rail_pitch}]
             }
-            dict set rail_y $band $net $y
+            foreach net $track {dict set rail_y $band $net $y}
             incr k
         }
     }
