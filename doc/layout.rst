@@ -99,8 +99,8 @@ by a Metal4 spine beside the axis. The two nets of a differential pair (sp and
 sn, ds1_p and ds1_n, da and db and the rest) share one track of a channel, the
 p net left of the axis and the n net right of it, so that each half has the
 same neighbours and the same drop lengths as its mirror image. A net that is
-its own mirror image (dmid, cmc, cms and the bias lines) and a port on its
-first rail, which crosses the axis, keep a track of their own.
+its own mirror image (dmid, cmc, cms and the bias lines) and a port (inp, inn,
+outp, outn), whose first rail crosses the axis, keep a track of their own.
 
 The well of the PMOS row, the well of each pair device (on its source) and
 the well of each DDA pair (on its tail node) are each closed by a ring of n
@@ -156,8 +156,8 @@ section comes from the extracted layout.
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
-cmrr_5khz_block (dB)         at least 50  84.47      83.70      85.71
-imbalance_block (%)          at most 0.2  0.0081
+cmrr_5khz_block (dB)         at least 50  85.12      84.35      86.35
+imbalance_block (%)          at most 0.2  0.0045
 lub_margin (um)              at least 0   0.22
 lub_violations               at most 0    0
 metal_space_margin (um)      at least 0   0.16
@@ -165,8 +165,8 @@ metal_space_violations       at most 0    0
 =========================== ============ ========== ========== ==========
 
 ``imbalance_block`` comes from the ``capsym`` bench, which runs
-``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0081%)
-and x2 reads 0.00002%. The rules figures come from the ``rules`` bench, which
+``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0045%)
+and x2 reads 0.0037%. The rules figures come from the ``rules`` bench, which
 runs ``layout/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
 nearest substrate tie, and the closest space beside a wide line is on Metal4
 (M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
@@ -186,13 +186,13 @@ the MIM at its typical value.
 ======= ============ ==============
 Half     wiring (fF)  total (pF)
 ======= ============ ==============
-x1p      1212.36      41.1729
-x1n      1215.39      41.1760
-outp     961.63       40.9222
-outn     961.63       40.9222
+x1p      1210.93      41.1715
+x1n      1212.59      41.1732
+outp     960.90       40.9215
+outn     962.27       40.9228
 ======= ============ ==============
 
-The halves of x1 differ by 3.03 fF and those of x2 by 0.006 fF.  Part of the
+The halves of x1 differ by 1.66 fF and those of x2 by 1.38 fF.  Part of the
 wiring lies between the two halves of a node and between x1 and x2 of the
 same side, mostly along the trunks.
 
@@ -238,16 +238,17 @@ netlist.
 Step (run)                       tt (dB)  slow     fast     worst inner pair
 =============================== ======== ======== ======== ===============================
 landed (feccc12)                 79.20    78.42    80.33    sp/sn, 3.25 fF
-one track per pair               84.47    83.70    85.71    da/db, 0.98 fF (sp/sn 0.67 fF)
+one track per pair               85.12    84.35    86.35    sp/sn, 0.99 fF
 =============================== ======== ======== ======== ===============================
 
 The landed figures are those of the Results section as it stood at feccc12;
 the worst pair at feccc12 was read from ``signoff run signoff/biquad1.toml
---only pex`` on that commit. With one track per pair, ds1, ds2, ds3, lc, lf,
-ts and tda/tdb differ by at most 0.005 fF. What remains is da/db of the CMFB
-amplifier (0.98 fF), sp/sn (0.67 fF), the biquad's inputs inp/inn (1.27 fF)
-and the integrating node x1 (3.03 fF between x1p and x1n, from 0.5 fF at
-feccc12, still 0.008% of the node and within imbalance_block).
+--only pex`` on that commit. With one track per pair, sp/sn differ by 0.99 fF,
+lf by 0.75 fF, lc by 0.48 fF, da/db by 0.08 fF and ds1 to ds3, ts and tda/tdb
+by at most 0.005 fF. Outside the cells, inp/inn differ by 1.27 fF, x1 by
+1.66 fF and x2 by 1.38 fF. A variant that also paired the port rails outside
+their first channel brought sp/sn to 0.67 fF but moved x1 to 3.03 fF and the
+block to 83.70 dB at slow, so the ports keep their own tracks.
 
 Planted fault
 -------------

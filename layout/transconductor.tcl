@@ -403,19 +403,13 @@ proc draw_gm {name rscale iscale bias} {
 
     # tracks: a differential pair shares one track, its p net left of the axis
     # and its n net right of it, so both see the same neighbours and drops.
-    # A net that is its own mirror image, and a port on its first rail, which
+    # A net that is its own mirror image, and a port, whose first rail
     # crosses the axis, keep a track of their own.
     set own_image $fixed
     dict for {band items} $mirror_pairs {
         foreach item $items {
             lassign $item left right
             if {$left eq $right} {lappend own_image $left}
-        }
-    }
-    set port_band [dict create]
-    foreach band $band_order {
-        foreach net [dict get $bands $band] {
-            if {$net in $gm_ports && ![dict exists $port_band $net]} {dict set port_band $net $band}
         }
     }
     set tracks [dict create]
@@ -425,7 +419,7 @@ proc draw_gm {name rscale iscale bias} {
             lassign $item left right
             set alone 0
             foreach net $item {
-                if {$net in $own_image || ([dict exists $port_band $net] && [dict get $port_band $net] eq $band)} {set alone 1}
+                if {$net in $own_image || $net in $gm_ports} {set alone 1}
             }
             if {!$alone} {lappend candidates $item}
         }
