@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Half-to-half capacitance of biquad1's integrating nodes, from its flat extracted netlist."""
+"""Half-to-half capacitance of biquad1's integrating nodes and differential net pairs, from its flat extracted netlist."""
 import argparse
 import re
 import sys
@@ -13,6 +13,21 @@ MIM_PERIMETER_F_PER_UM = 40e-18
 MIM_CORNERS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 DEFAULT_NODES = {"x1": ("x1p", "x1n"), "x2": ("outp", "outn")}
+
+# differential net pairs, p net first; a cell's inner nets are labelled
+# <instance>_xcore_<net> in the top cell
+CELLS = ("xgin", "xdamp", "xgint", "xgfb")
+CELL_PAIRS = (("sp", "sn"), ("ts_p", "ts_n"), ("ds1_p", "ds1_n"), ("ds2_p", "ds2_n"), ("ds3_p", "ds3_n"),
+              ("lc_p", "lc_n"), ("lf_p", "lf_n"), ("da", "db"), ("tda", "tdb"))
+BLOCK_PAIRS = (("inp", "inn"),)
+
+
+def default_pairs():
+    pairs = {positive: (positive, negative) for positive, negative in BLOCK_PAIRS}
+    for cell in CELLS:
+        for positive, negative in CELL_PAIRS:
+            pairs[f"{cell}_{positive}"] = (f"{cell}_xcore_{positive}", f"{cell}_xcore_{negative}")
+    return pairs
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -213,23 +228,32 @@ def half_totals(netlist, halves):
     return totals
 
 
-def measure(path, nodes=None, cell="biquad1"):
+def pair_difference(totals, positive, negative):
+    # total to every other net at the MIM corner where the difference is
+    # largest; wiring between the two halves adds to both and cancels
+    return max(abs(totals[positive][corner] + totals[positive]["parasitic"]
+                   - totals[negative][corner] - totals[negative]["parasitic"]) for corner in MIM_CORNERS)
+
+
+def measure(path, nodes=None, cell="biquad1", pairs=None):
     nodes = nodes or DEFAULT_NODES
+    pairs = default_pairs() if pairs is None else pairs
     netlist = read_netlist(path, cell)
-    halves = [half for pair in nodes.values() for half in pair]
+    node_halves = [half for pair in nodes.values() for half in pair]
+    halves = node_halves + [half for pair in pairs.values() for half in pair if half not in node_halves]
     present = {net_of(net, halves) for net in netlist.nets}
     missing = [half for half in halves if half not in present]
     if missing:
         raise NetlistError(f"{path}: no net {', '.join(missing)} in {cell}")
     totals = half_totals(netlist, halves)
-    for half in halves:
+    for half in node_halves:
         if totals[half]["units"] == 0:
             raise NetlistError(f"{path}: net {half} has no cap_cmim")
 
     # imbalance of a pair: |C(p) - C(n)| in percent of one half's total, their mean,
     # at the MIM corner where it is largest, because the extracted wiring does
     # not follow the MIM's own corner
-    result = {"nodes": {}}
+    result = {"nodes": {}, "pairs": {}}
     for node, (positive, negative) in nodes.items():
         worst = 0.0
         for corner in MIM_CORNERS:
@@ -242,7 +266,20 @@ def measure(path, nodes=None, cell="biquad1"):
                    "parasitic_pf": totals[half]["parasitic"] * 1e12,
                    "c_pf": (totals[half]["typ"] + totals[half]["parasitic"]) * 1e12}
             for half in (positive, negative)}}
+        result["pairs"][positive] = {"halves": (positive, negative), "inner": False,
+                                     "fF": pair_difference(totals, positive, negative) * 1e15}
     result["imbalance_pct"] = max(node["imbalance_pct"] for node in result["nodes"].values())
+
+    for name, (positive, negative) in pairs.items():
+        if name in result["pairs"]:
+            raise NetlistError(f"pair {name} is also an integrating node")
+        result["pairs"][name] = {"halves": (positive, negative), "inner": True,
+                                 "fF": pair_difference(totals, positive, negative) * 1e15}
+    inner = {name: pair["fF"] for name, pair in result["pairs"].items() if pair["inner"]}
+    if inner:
+        worst = max(inner, key=inner.get)
+        result["inner_pair_worst"] = worst
+        result["inner_pair_worst_fF"] = inner[worst]
     return result
 
 
@@ -276,6 +313,12 @@ def main(argv=None):
             print(f"mim_units_{half} = {half_figures['units']}")
         print(f"imbalance_pct_{node} = {figures['imbalance_pct']:.4g}")
     print(f"imbalance_pct = {result['imbalance_pct']:.4g}")
+
+    for name, pair in result["pairs"].items():
+        print(f"pair_fF_{name} = {pair['fF']:.4f}")
+    if "inner_pair_worst" in result:
+        print(f"inner_pair_worst_fF = {result['inner_pair_worst_fF']:.4f}")
+        print(f"inner pair worst: {result['inner_pair_worst']}")
     return 0
 
 

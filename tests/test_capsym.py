@@ -29,6 +29,11 @@ Cw3 outn vss {outn}f
 .ends biquad1
 """
 
+# every net pair present, with its halves bridged so that they match
+BALANCED = BALANCED.replace(".ends", "".join(
+    f"Cb_{name} {positive} {negative} 1f\n" for name, (positive, negative) in capsym.default_pairs().items())
+    + ".ends")
+
 
 def write(tmp_path, text, name="biquad1.spice"):
     path = tmp_path / name
@@ -123,6 +128,72 @@ def test_garbled_line_fails(tmp_path, line):
     with pytest.raises(capsym.NetlistError):
         capsym.measure(path)
     assert run(path).returncode != 0
+
+
+def balanced(extra=""):
+    return BALANCED.format(x1p=1, x1n=1, outp=1, outn=1).replace(".ends", extra + ".ends")
+
+
+def test_known_pairs():
+    result = capsym.measure(CASES / "capsym_known.spice")
+    expected = {"xgin_sp": 0.675, "xgfb_tda": 0.2, "inp": 0.05, "xdamp_lc_p": 0.1, "xdamp_lf_p": 0.1,
+                "x1p": 2.0, "outp": 0.0}
+    assert len(result["pairs"]) == 2 + 1 + 4 * 9
+    for name, pair in result["pairs"].items():
+        assert pair["fF"] == pytest.approx(expected.get(name, 0.0), abs=1e-9), name
+    assert not result["pairs"]["x1p"]["inner"] and result["pairs"]["inp"]["inner"]
+    assert result["pairs"]["xgint_da"]["halves"] == ("xgint_xcore_da", "xgint_xcore_db")
+    assert result["inner_pair_worst"] == "xgin_sp"
+    assert result["inner_pair_worst_fF"] == pytest.approx(0.675, abs=1e-9)
+
+
+def test_command_line_prints_every_pair():
+    completed = run(CASES / "capsym_known.spice")
+    assert completed.returncode == 0, completed.stderr
+    printed = figures(completed.stdout)
+    assert printed["pair_fF_xgin_sp"] == pytest.approx(0.675)
+    assert printed["pair_fF_xgfb_tda"] == pytest.approx(0.2)
+    assert printed["pair_fF_inp"] == pytest.approx(0.05)
+    assert printed["pair_fF_x1p"] == pytest.approx(2.0)
+    assert printed["pair_fF_xgint_ds3_p"] == 0
+    assert printed["inner_pair_worst_fF"] == pytest.approx(0.675)
+    assert "inner pair worst: xgin_sp" in completed.stdout.splitlines()
+    assert sum(name.startswith("pair_fF_") for name in printed) == 39
+
+
+@pytest.mark.parametrize("net", ["xgint_xcore_ds2_p", "xgint_xcore_ds2_n", "inp", "inn"])
+def test_unequal_pair_in_both_orders(tmp_path, net):
+    result = capsym.measure(write(tmp_path, balanced(f"Cx0 {net} vss 0.3f\n")))
+    name = "inp" if net in ("inp", "inn") else "xgint_ds2_p"
+    assert result["pairs"][name]["fF"] == pytest.approx(0.3, rel=1e-9)
+    assert result["inner_pair_worst"] == name
+    assert result["inner_pair_worst_fF"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_worst_inner_pair_leaves_out_the_integrating_nodes(tmp_path):
+    extra = "Cx0 x1n vss 5f\nCx1 xgfb_xcore_tdb vss 0.1f\nCx2 xgin_xcore_lf_p vss 0.2f\n"
+    result = capsym.measure(write(tmp_path, balanced(extra)))
+    assert result["pairs"]["x1p"]["fF"] == pytest.approx(5.0, rel=1e-9)
+    assert result["inner_pair_worst"] == "xgin_lf_p"
+    assert result["inner_pair_worst_fF"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_pair_counts_pieces_and_not_its_own_bridge(tmp_path):
+    extra = "Cx0 xgin_xcore_sp__1 vss 0.3f\nCx1 xgin_xcore_sp__2 xgin_xcore_sn 4f\nCx2 xgin_xcore_sn__1 x1p 0.3f\n"
+    result = capsym.measure(write(tmp_path, balanced(extra)))
+    assert result["pairs"]["xgin_sp"]["fF"] == pytest.approx(0.0, abs=1e-9)
+    assert result["pairs"]["x1p"]["fF"] == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("net", ["xgfb_xcore_tdb", "xdamp_xcore_ds3_p", "inn"])
+def test_missing_pair_net_fails(tmp_path, net):
+    path = write(tmp_path, balanced().replace(net, net + "x"))
+    with pytest.raises(capsym.NetlistError, match=f"no net {net}"):
+        capsym.measure(path)
+    completed = run(path)
+    assert completed.returncode != 0
+    assert net in completed.stderr
+    assert "inner_pair_worst_fF" not in completed.stdout
 
 
 def test_missing_file_fails(tmp_path):
