@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet clean
+.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings clean
 
 BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart model logic flow
 
@@ -52,6 +52,12 @@ datasheet:
 	$(PYTHON) doc/readme_results.py $(RUN) "$(LABEL)"
 	$(PYTHON) doc/datasheet.py $(RUN) build/sweeps "$(LABEL)"
 	$(PYTHON) doc/datasheet_plots.py $(RUN) build/sweeps doc/plots
+
+# biquad1's asymmetric couplings weighted by the common-mode voltage across
+# them, from the block bench at tt on the extracted layout; outside the sign-off
+couplings: setup netlist layout
+	signoff sim signoff/biquad1.toml block --corner tt --out build/couplings/sim
+	$(PYTHON) layout/couplings.py build/couplings/sim/spec/block/tt --out build/couplings
 
 netlist: $(NETLISTS)
 

@@ -149,15 +149,17 @@ with the drains on that cell's own outputs).
 Results
 -------
 
-``signoff run signoff/biquad1.toml`` ends SIGNOFF PASS: no DRC error in the
-PDK's KLayout deck, LVS matched, and every row met. Every figure in this
-section comes from the extracted layout.
+``signoff run signoff/biquad1.toml`` ends SIGNOFF OPEN: no DRC error in the
+PDK's KLayout deck, LVS matched, and every row met but ``inner_pair_block``,
+which is on the pending list. Every figure in this section comes from the
+extracted layout.
 
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
 cmrr_5khz_block (dB)         at least 50  84.47      83.70      85.71
 imbalance_block (%)          at most 0.2  0.0081
+inner_pair_block (fF)        at most 0.1  1.27
 lub_margin (um)              at least 0   0.22
 lub_violations               at most 0    0
 metal_space_margin (um)      at least 0   0.16
@@ -248,6 +250,48 @@ ts and tda/tdb differ by at most 0.005 fF. What remains is da/db of the CMFB
 amplifier (0.98 fF), sp/sn (0.67 fF), the biquad's inputs inp/inn (1.27 fF)
 and the integrating node x1 (3.03 fF between x1p and x1n, from 0.5 fF at
 feccc12, still 0.008% of the node and within imbalance_block).
+
+``capsym`` prints the half-to-half difference of every differential net pair
+of biquad1 in fF (``pair_fF_xgin_sp`` for sp/sn of xgin, ``pair_fF_inp`` for
+the inputs, ``pair_fF_x1p`` and ``pair_fF_outp`` for the integrating nodes).
+Each half's total is its capacitance to every other net, split pieces
+included, and the capacitance between the two halves of a pair is left out
+because it loads both alike. The pairs are listed in the script, and one that
+is missing from the netlist fails the bench. ``inner_pair_worst_fF`` is the
+worst pair other than the integrating nodes, and the line after it names that
+pair. ``inner_pair_block`` holds it to 0.1 fF. It reads 1.27 fF (inp/inn) in
+``signoff run signoff/biquad1.toml`` on a25a884's layout, so the row is
+pending.
+
+Equal totals do not make a pair symmetric, because the couplings of one half
+can go to other nets than those of its image. ``make couplings`` finds them
+outside the sign-off. It runs the block bench at tt with ``signoff sim``,
+reruns that deck's common-mode AC run at 5 kHz with every node voltage saved,
+and maps each extracted net to its mirror image (p to n, sp to sn, da to db,
+tda to tdb, cmc to cms, dc_c to dc_s, x1p to x1n, outp to outn, inp to inn,
+and an unnamed net to the net on its row at the mirrored position). Each
+coupling that differs from its image contributes the difference times the
+mean common-mode voltage across the two, and the terms are ranked by the
+differential current they inject, in dB against 1 V on the 1.26 uS of a unit
+cell. A second table sums the terms per net pair. Note that cmc and cms are
+mirrored in place but are not a differential pair (cmc drives the loads of
+both sides), so their terms partly reflect the circuit, and the script's
+device check reports the 24 CMFB devices on cmc or cms as having no mirror
+image. The target takes about 30 s (21 s of it the bench).
+
+=============================== ========= ========= ======== ==========
+Largest term at tt (a25a884)     C (fF)    image     I (pA)   dB re gm
+=============================== ========= ========= ======== ==========
+inn to x1p (inp to x1n)          4.13      7.64      110.8    -81.1
+xgin cmc to dmid (cms to dmid)   0.47      1.64      36.9     -90.7
+inn to xgin da (inp to xgin db)  2.11      0.94      36.9     -90.7
+inn to vss (inp to vss)          3.12      2.25      27.1     -93.3
+x1n to xgin sn (x1p to xgin sp)  7.05      7.84      24.8     -94.1
+=============================== ========= ========= ======== ==========
+
+Summed per net pair, x1p/x1n receives 86 pA (-83.3 dB), inp/inn 41 pA, da/db
+of xgin 36 pA and sp/sn of xgin 22 pA, and every other pair less than 5 pA.
+These figures come from ``make couplings`` on the extracted layout.
 
 Planted fault
 -------------
