@@ -150,14 +150,15 @@ Results
 -------
 
 ``signoff run signoff/biquad1.toml`` ends SIGNOFF OPEN: no DRC error in the
-PDK's KLayout deck, LVS matched, and every row met but ``inner_pair_block``,
-which is on the pending list. Every figure in this section comes from the
+PDK's KLayout deck, LVS matched, and every row met but ``inner_pair_block``
+and ``cmrr_5khz_symmetric``, which are on the pending list. Every figure in this section comes from the
 extracted layout.
 
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
 cmrr_5khz_block (dB)         at least 50  85.12      84.35      86.35
+cmrr_5khz_symmetric (dB)     at least 90  85.12      84.35      86.35
 imbalance_block (%)          at most 0.2  0.0045
 inner_pair_block (fF)        at most 0.1  1.27
 lub_margin (um)              at least 0   0.22
