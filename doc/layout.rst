@@ -249,6 +249,60 @@ amplifier (0.98 fF), sp/sn (0.67 fF), the biquad's inputs inp/inn (1.27 fF)
 and the integrating node x1 (3.03 fF between x1p and x1n, from 0.5 fF at
 feccc12, still 0.008% of the node and within imbalance_block).
 
+Centroid of the input pairs
+---------------------------
+
+Each input pair is to be drawn as a cross-coupled quad, and its centroid is
+measured on the GDS by ``layout/centroid.py``. LVS merges each device's
+halves before it compares sizes, and the extracted netlist carries no
+coordinates, so neither LVS nor any bench would see a quad drawn without
+cross-coupling (R5.3 of the design review). The script takes the PMOS gates
+as GatPoly over Activ inside NWell and gives each gate the net of its poly.
+The nets come from KLayout's connectivity through poly, Cont and every metal
+up to TopMetal2 with their vias. As in the PDK's LVS deck, poly under PolyRes
+or RES is a resistor body and joins nothing, and TopVia1 over MIM lands on the
+capacitor's top plate, not on Metal5.
+
+Four gates form a quad when all of the following hold:
+
+* They stand in two rows and two columns with two gates in each. Two gates
+  share a row when their vertical extents overlap and a column when their
+  horizontal extents overlap.
+* They have one channel length in one direction. Their widths may differ.
+* They sit on exactly two gate nets, two gates on each.
+* No other transistor gate, PMOS or NMOS, lies inside their bounding box.
+
+The rule does not ask which net sits where, so a quad drawn A B over A B or
+A A over B B is found and measured like a cross-coupled one. Gates of a
+single net (the DDA pairs), a one-row A B B A, an unsplit pair and the trim
+switches of two stacked transconductors (with the NMOS load fingers between
+them) form no quad. The rows and columns may be any distance apart, since a
+quad centred on the cell's axis has its columns on either side of the axis.
+A gate that belongs to two quads stops the script.
+
+For each quad the script reports the distance between the area-weighted gate
+centroids of its two devices, and for each device the area of its larger half
+over that of its smaller half, less one. It prints the figures below, then
+names the worst quad of each by the cell that holds it, its centre and its
+gate nets.
+
+=================================== ====================================================
+Figure                               Meaning
+=================================== ====================================================
+``quads``                            quads found
+``quadN_centroid_distance_um``       centroid distance of quad N, numbered from the top
+``quadN_half_area_deviation_pct``    larger half-area deviation of quad N's two devices
+``centroid_distance_um``             worst centroid distance
+``half_area_deviation_pct``          worst half-area deviation
+=================================== ====================================================
+
+The script fails, and prints no figure, when Activ, GatPoly, NWell, Cont or
+Metal1 is missing or empty, when it finds no quad, when the number of quads
+differs from ``--quads``, and, given ``--netlist``, when a port of the
+netlist has no label in the top cell (the check of ``layout/rules.py``).
+The tests in ``tests/test_centroid.py`` draw small layouts with known
+answers.
+
 Planted fault
 -------------
 
