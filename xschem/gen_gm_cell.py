@@ -20,6 +20,9 @@ LSEG, LFIX = "55.6e-6", "53e-6"
 # pair: 47/19 keeps W/L near 2.5 (source-drain margin at fast), its flicker
 # near 12 uVrms and its gates near 9% of each 40 pF node after bootstrapping
 PAIR = (47, 19)
+# each pair device is drawn as two halves in separate wells, so the schematic
+# has them as separate instances (no m=) with their own mismatch draws
+PAIR_HALF = (PAIR[0] / 2, PAIR[1])
 DDA_PAIR = (4, 4)
 SWITCH_P, SWITCH_N = (4, 0.5), (2, 0.5)
 
@@ -76,9 +79,12 @@ for side, source, _, x in SIDES:
     mos("pmos", x + 1700, -400, f"Mtail_{side}", source, "vbp", f"ts_{side}", "vdd", TAIL,
         "copy of the vbp line's tail")
 
-# input pair, bulk on own source
-mos("pmos", 300, 0, "Mpair_p", "outp", "inn", "sp", "sp", PAIR, "bulk on source: saturated at fast")
-mos("pmos", 2700, 0, "Mpair_n", "outn", "inp", "sn", "sn", PAIR, "inp drives outn")
+# input pair, bulk on own source, each device as two halves
+for k, x in ((1, 300), (2, 700)):
+    mos("pmos", x, 0, f"Mpair_p{k}", "outp", "inn", "sp", "sp", PAIR_HALF,
+        f"half {k} of the p device, bulk on source: saturated at fast")
+    mos("pmos", x + 2400, 0, f"Mpair_n{k}", "outn", "inp", "sn", "sn", PAIR_HALF,
+        f"half {k} of the n device: inp drives outn")
 
 # degeneration toward the midline, segment lengths scaled by rscale
 text(0, 120, "degeneration: fixed part, then trim bits 2, 1, 0 toward dmid")
