@@ -18,10 +18,11 @@ the bias lines, the trim lines, shorten and precharge) run down the axis on
 Metal4, mirror-symmetric about it. The node trunks run beside them on
 TopMetal1, x1 at 8 um and x2 at 12 um on either side, p halves on the left.
 
-The cell is 595 x 1732 um (1,031,500 um2, ``biquad1.area_um2`` of the sign-off run). Each ``gm_1u26`` is 595 x 375 um
-and ``gm_2u33`` is 595 x 293 um. The NMOS row with its 80 um load fingers sets
-the width, and the load resistor bank and the 47 um pair set most of the
-height of each transconductor.
+The cell is 597 x 1684 um (1,006,140 um2, ``biquad1.area_um2`` of
+``signoff run signoff/biquad1.toml --only drc,lvs,pex``). Each ``gm_1u26`` is
+597 x 363 um and ``gm_2u33`` is 597 x 281 um. The NMOS row with its 80 um load
+fingers sets the width, and the load resistor bank and the two rows of the
+pair's quad set most of the height of each transconductor.
 
 .. image:: biquad1.png
    :width: 300
@@ -72,7 +73,7 @@ and the tail and load bars are divided by ``iscale`` (1 and 1 for
 ================================== ========================= ==================================
 Device                             Schematic (um)            Drawn
 ================================== ========================= ==================================
-Mpair_p, Mpair_n                   PMOS 47/19, 1 finger      one device in its own well
+Mpair_p1/p2, Mpair_n1/n2           PMOS 23.5/19, 1 finger    cross-coupled quad, own wells
 Mtail, Mdda_bias                   PMOS 14/14                one device each
 tail and DDA tail resistors        10 x 110 / iscale         10 bars in one bank
 Mdda_inp, Mdda_refp and siblings   PMOS 4/4                  one device each, in the DDA's well
@@ -90,9 +91,10 @@ Rdda_dio_c, Rdda_dio_s             2330 / iscale             20 bars of 116.5 / 
 Every rppd is 0.5 um wide. Each cell is mirror-symmetric about the axis, with
 the p half on the left and the n half mirrored on the right. The rows from
 the top are the PMOS on vdd (tails, DDA tails, trim switches), the rppd row
-(the tail chains in one bank and the load resistors in another), the pair and
-the DDA pair, the degeneration banks, and the NMOS (trim switches and the load
-fingers stacked in columns). Every rppd bank ends in a shorted dummy bar on
+(the tail chains in one bank and the load resistors in another), the first
+row of the pair's quad with the DDA pair, the second row of the quad, the
+degeneration banks, and the NMOS (trim switches and the load fingers stacked
+in columns). Every rppd bank ends in a shorted dummy bar on
 vss at each side. Each device terminal drops on Metal2 to a Metal3 rail in
 the channel next to its row, and a net that uses several channels is joined
 by a Metal4 spine beside the axis. The two nets of a differential pair (sp and
@@ -102,11 +104,40 @@ same neighbours and the same drop lengths as its mirror image. A net that is
 its own mirror image (dmid, cmc, cms and the bias lines) and a port (inp, inn,
 outp, outn), whose first rail crosses the axis, keep a track of their own.
 
-The well of the PMOS row, the well of each pair device (on its source) and
+The input pair is drawn as a cross-coupled quad. Each pair device, A
+(Mpair_p on sp, inn and outp) and B (Mpair_n on sn, inp and outn), is split
+into two halves of 23.5/19 um. The first pair row holds A on the left and B
+on the right, and the row below holds B on the left and A on the right, so
+each row is still a mirrored item and the mirror maps A onto B. The quad is
+centred on the axis, and both devices have their centroid at its centre. A
+one-row A B B A quad would map each device onto itself and give A and B
+different wiring (R5.1 of the design review).
+
+In the second row every net of the pair lies on the side opposite to its
+spine and to the rest of the net. Wherever a channel holds such a reversed
+pair, a link track with the two nets swapped is placed next to the pair's
+own track, and the two tracks cross at the axis, which takes each net back to
+its own side. The link tracks are ordered by pair: the sources (sp, sn) and
+the well ties of the second row share one crossing in the channel below it,
+the drains (outp, outn) cross next to them, and the gates (inp, inn) cross in
+the channel above the second row. Each net pair therefore crosses exactly
+once, three crossings in all. At a crossing, A's net jogs across on Metal3
+and B's net passes under it on Metal2. A pair that crossed a second time
+would swap the two layers. The ports are twisted like the inner nets here,
+because their first rails, which reach the axis, lie in the first row's
+channel.
+
+Only the pair is free of a linear gradient. The tails and the loads keep
+their mirrored placement, so a gradient across the axis still offsets the
+cell through them (R5.4 of the design review).
+
+The well of the PMOS row, the well of each pair half (on its source) and
 the well of each DDA pair (on its tail node) are each closed by a ring of n
-ties. Strips above and below alone left the middle of the 47 um pair and the
-lower edge of the tails (then 20 um wide) more than 20 um from a tie, which the PDK's
-deck flags as LU.a. The NMOS row carries a substrate tie row under it for
+ties. Strips above and below alone left the middle of the pair (then one
+47 um device) and the lower edge of the tails (then 20 um wide) more than
+20 um from a tie, which the PDK's deck flags as LU.a. The ties of the first
+pair row leave upward and those of the second row downward, into the channel
+of that row's sources. The NMOS row carries a substrate tie row under it for
 LU.b.
 
 A long resistor is drawn as a chain of equal bars in series. The sign-off's
@@ -149,15 +180,17 @@ with the drains on that cell's own outputs).
 Results
 -------
 
-``signoff run signoff/biquad1.toml`` ends SIGNOFF PASS: no DRC error in the
-PDK's KLayout deck, LVS matched, and every row met. Every figure in this
-section comes from the extracted layout.
+With the pair as a quad, ``signoff run signoff/biquad1.toml --only
+drc,lvs,pex`` finds no DRC error in the PDK's KLayout deck and LVS matched.
+The rows below come from ``signoff sim signoff/biquad1.toml`` with the
+``block``, ``capsym`` and ``rules`` benches on the same layout, and every row
+is met. Every figure in this section comes from the extracted layout.
 
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
-cmrr_5khz_block (dB)         at least 50  85.12      84.35      86.35
-imbalance_block (%)          at most 0.2  0.0045
+cmrr_5khz_block (dB)         at least 50  85.15      84.33      86.44
+imbalance_block (%)          at most 0.2  0.0040
 lub_margin (um)              at least 0   0.22
 lub_violations               at most 0    0
 metal_space_margin (um)      at least 0   0.16
@@ -165,8 +198,8 @@ metal_space_violations       at most 0    0
 =========================== ============ ========== ========== ==========
 
 ``imbalance_block`` comes from the ``capsym`` bench, which runs
-``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0045%)
-and x2 reads 0.0037%. The rules figures come from the ``rules`` bench, which
+``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0040%)
+and x2 reads 0.0035%. The rules figures come from the ``rules`` bench, which
 runs ``layout/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
 nearest substrate tie, and the closest space beside a wide line is on Metal4
 (M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
@@ -180,19 +213,21 @@ no shape. The script does not measure LU.a, which only the deck checks.
 The extracted wiring capacitance is the same at every corner, and the MIM
 follows its own corner (cap_cmim typical at tt, wcs at slow, bcs at fast).
 The node capacitances below are those that the ``capsym`` bench of
-``signoff run signoff/biquad1.toml`` printed from the extracted netlist, with
-the MIM at its typical value.
+``signoff sim signoff/biquad1.toml capsym`` printed from the extracted
+netlist, with the MIM at its typical value.
 
 ======= ============ ==============
 Half     wiring (fF)  total (pF)
 ======= ============ ==============
-x1p      1210.93      41.1715
-x1n      1212.59      41.1732
-outp     960.90       40.9215
-outn     962.27       40.9228
+x1p      1283.2       41.244
+x1n      1284.7       41.245
+outp     998.65       40.959
+outn     999.96       40.961
 ======= ============ ==============
 
-The halves of x1 differ by 1.66 fF and those of x2 by 1.38 fF.  Part of the
+The halves of x1 differ by 1.48 fF and those of x2 by 1.31 fF, read from the
+extracted netlist of ``signoff run signoff/biquad1.toml --only
+drc,lvs,pex``.  Part of the
 wiring lies between the two halves of a node and between x1 and x2 of the
 same side, mostly along the trunks.
 
@@ -216,7 +251,7 @@ tail_saturation_margin_mv (mV)    232.7      63.2       396.0
 ================================ ========== ========== ==========
 
 These come from ``signoff sim signoff/natsym.toml response --corner
-tt,slow,fast`` on the present layout. The whole filter's other rows, with the
+tt,slow,fast`` on the layout before the pair became a quad. The whole filter's other rows, with the
 extracted biquad1, are in the README's results table, from the last sign-off
 run.
 
@@ -239,6 +274,7 @@ Step (run)                       tt (dB)  slow     fast     worst inner pair
 =============================== ======== ======== ======== ===============================
 landed (feccc12)                 79.20    78.42    80.33    sp/sn, 3.25 fF
 one track per pair               85.12    84.35    86.35    sp/sn, 0.99 fF
+cross-coupled quad               85.15    84.33    86.44    sp/sn, 1.00 fF
 =============================== ======== ======== ======== ===============================
 
 The landed figures are those of the Results section as it stood at feccc12;
@@ -249,6 +285,34 @@ by at most 0.005 fF. Outside the cells, inp/inn differ by 1.27 fF, x1 by
 1.66 fF and x2 by 1.38 fF. A variant that also paired the port rails outside
 their first channel brought sp/sn to 0.67 fF but moved x1 to 3.03 fF and the
 block to 83.70 dB at slow, so the ports keep their own tracks.
+
+The quad's figures come from ``signoff sim signoff/biquad1.toml block`` and
+the extracted netlist of ``signoff run signoff/biquad1.toml --only
+drc,lvs,pex``. With the quad, sp/sn differ by 1.00 fF, lf by 0.78 fF, lc by
+0.48 fF, da/db by 0.08 fF and ds1 to ds3 and ts by at most 0.005 fF. Outside
+the cells, inp/inn differ by 1.45 fF, x1 by 1.48 fF and x2 by 1.31 fF. Most
+of sp/sn lies in the coupling of each source to its own cell's output
+(1.22 fF more from sp to outp than from sn to outn in xgin, 1.14 fF before the
+quad). It comes from the first pair row's channel, where outp and outn keep
+their own tracks and only outp lies next to the sources' track.
+
+Two variants of the links were extracted and simulated at tt. With the ports
+of the second row on tracks of their own that cross the axis, instead of
+twisted, the block gave 90.65 dB at tt, 89.92 dB at slow and 91.62 dB at fast,
+although x1 then differed by 4.49 fF and sp/sn by 1.31 fF. That gain
+therefore comes from terms that cancel, not from smaller differences. Pairing
+outp and outn in the first row's drain channel as well brought sp/sn to
+0.66 fF but da/db to 1.02 fF and x1 to 2.14 fF, and gave 84.31 dB at tt. The
+twisted ports give the smaller differences on x1 and the pair sources, so
+they are the ones drawn.
+
+Each cell's GDS, XORed per layer with its own mirror image about the axis by
+``layout/mirror_xor.py build/layout/biquad1.gds``, leaves 1,173 um2 of shapes
+without a mirror partner in ``gm_1u26`` and in ``gm_2u33`` (1,159 um2 before
+the quad). Of that, 1,160 um2 is Metal3 and
+7.8 um2 Metal2, which includes the three Metal2 passes at the crossings. The
+variant with own port tracks left 1,245 um2 and the one with paired drains
+1,126 um2.
 
 Planted fault
 -------------

@@ -3,7 +3,7 @@ set gm_sizes {
     resistor_width 0.5
     tail_segments 10  tail_segment 110
     tail_w 14  tail_l 14
-    pair_w 47  pair_l 19
+    pair_w 23.5  pair_l 19
     dda_w 4  dda_l 4
     switch_p_w 4  switch_p_l 0.5
     switch_n_w 2  switch_n_l 0.5
@@ -313,9 +313,10 @@ proc bar_count {length} {
     return $count
 }
 
-# rows from the top: each is {items taps}, a tap {type side left_net right_net first last}.
+# rows from the top: each is {items taps}, a tap {type side left_net right_net first last ?exit?}.
 # A ring tap closes the top and bottom strips with strips at both ends, for
-# wells whose devices are too tall for two strips to reach (LU.a).
+# wells whose devices are too tall for two strips to reach (LU.a). A ring's
+# tie leaves upward unless its exit is down.
 proc gm_rows {rscale iscale} {
     global gm_sizes
     dict with gm_sizes {}
@@ -339,11 +340,16 @@ proc gm_rows {rscale iscale} {
         [bank_item $tail_bar [list [list $tail_segments vdd ts_p vdd ts_n up] [list $tail_segments vdd tda vdd tdb up]]] \
         [bank_item [on_grid [expr {$load_bar / $iscale}]] $chains]] {}]
 
+    # the pair as a cross-coupled quad of halves, A B over B A, so that the
+    # mirror maps A onto B and both devices share the centroid on the axis
     lappend rows [list [list \
         [mos_item pmos $pair_w $pair_l 1 {d outp g inn s sp} {d outn g inp s sn}] \
         [mos_item pmos $dda_w $dda_l 1 {d cms g outp s da} {d cms g outn s db}] \
         [mos_item pmos $dda_w $dda_l 1 {d cmc g vcm s da} {d cmc g vcm s db}]] \
         {{n ring sp sn 0 0} {n ring da db 1 2}}]
+    lappend rows [list [list \
+        [mos_item pmos $pair_w $pair_l 1 {d outn g inp s sn} {d outp g inn s sp}]] \
+        {{n ring sn sp 0 0 down}}]
 
     set fix [on_grid [expr {$fix_segment * $rscale}]]
     set trim [on_grid [expr {$trim_segment * $rscale}]]
@@ -361,6 +367,13 @@ proc gm_rows {rscale iscale} {
         [stack_item nmos $load_w $load_l $diode_fingers {d cmc g cmc s dc_c} {d cms g cms s dc_s}]] \
         {{p bottom vss vss 0 5}}]
     return $rows
+}
+
+proc tap_exit {tap} {
+    lassign $tap type side left right first last exit
+    if {$side eq "bottom"} {return down}
+    if {$exit eq ""} {return up}
+    return $exit
 }
 
 proc draw_gm {name rscale iscale bias} {
@@ -386,7 +399,7 @@ proc draw_gm {name rscale iscale bias} {
         }
         foreach tap $taps {
             lassign $tap type side left right
-            set band [expr {$side in {top ring} ? "$r lower" : "[expr {$r + 1}] upper"}]
+            set band [expr {[tap_exit $tap] eq "up" ? "$r lower" : "[expr {$r + 1}] upper"}]
             dict lappend bands $band $left $right
             dict lappend mirror_pairs $band [list $left $right]
             lappend pairs $left $right
@@ -404,7 +417,8 @@ proc draw_gm {name rscale iscale bias} {
     # tracks: a differential pair shares one track, its p net left of the axis
     # and its n net right of it, so both see the same neighbours and drops.
     # A net that is its own mirror image, and a port, whose first rail
-    # crosses the axis, keep a track of their own.
+    # crosses the axis, keep a track of their own. A reversed pair, ports
+    # included, is twisted instead.
     set own_image $fixed
     dict for {band items} $mirror_pairs {
         foreach item $items {
@@ -412,7 +426,17 @@ proc draw_gm {name rscale iscale bias} {
             if {$left eq $right} {lappend own_image $left}
         }
     }
+    # a net's own side is where it first appears; a pair found the other way
+    # round (the quad's second row) is reversed
+    set home [dict create]
+    foreach {left right} $pairs {
+        if {$left eq $right} continue
+        if {![dict exists $home $left]} {dict set home $left left}
+        if {![dict exists $home $right]} {dict set home $right right}
+    }
+
     set tracks [dict create]
+    set twists [dict create]
     foreach band $band_order {
         set candidates {}
         foreach item [lsort -unique [dict get $mirror_pairs $band]] {
@@ -420,6 +444,9 @@ proc draw_gm {name rscale iscale bias} {
             set alone 0
             foreach net $item {
                 if {$net in $own_image || $net in $gm_ports} {set alone 1}
+            }
+            if {$left ne $right && [dict get $home $left] eq "right" && $left ni $own_image && $right ni $own_image} {
+                set alone 0
             }
             if {!$alone} {lappend candidates $item}
         }
@@ -433,12 +460,19 @@ proc draw_gm {name rscale iscale bias} {
                 dict set partner $right {}
             }
         }
+        # a reversed pair gets a link track beside its own, and the two cross
+        # at the axis, which takes each net back to its own side
         set list {}
         foreach net [dict get $bands $band] {
             if {![dict exists $partner $net]} {
                 lappend list [list $net]
             } elseif {[dict get $partner $net] ne ""} {
-                lappend list [list $net [dict get $partner $net]]
+                set other [dict get $partner $net]
+                lappend list [list $net $other]
+                if {[dict get $home $net] eq "right"} {
+                    lappend list [list $other $net]
+                    dict lappend twists $band [list $net $other]
+                }
             }
         }
         dict set tracks $band $list
@@ -575,7 +609,7 @@ proc draw_gm {name rscale iscale bias} {
             }
             set top_strip [expr {$origin + $ymax - 1.2}]
             set bottom_strip [expr {$origin + $ymin + 0.3}]
-            set strip [expr {$side eq "bottom" ? $bottom_strip : $top_strip}]
+            set strip [expr {[tap_exit $tap] eq "down" ? $bottom_strip : $top_strip}]
             set reach [expr {$side eq "ring" ? 0.9 : 0.3}]
             foreach sign {1 -1} net [list $left $right] {
                 set u1 [expr {$sign * ($x1 - $reach)}]
@@ -583,7 +617,7 @@ proc draw_gm {name rscale iscale bias} {
                 tap_strip $type [expr {min($u1, $u2)}] [expr {max($u1, $u2)}] $strip
                 set vx [expr {$sign * ($x2 + 0.9)}]
                 via via1 [expr {$vx - 0.15}] [expr {$strip + 0.15}] [expr {$vx + 0.15}] [expr {$strip + 0.45}]
-                set band [expr {$side eq "bottom" ? "[expr {$r + 1}] upper" : "$r lower"}]
+                set band [expr {[tap_exit $tap] eq "down" ? "[expr {$r + 1}] upper" : "$r lower"}]
                 lappend terms [list $net $vx [expr {$strip + 0.3}] $band]
                 set low [expr {min($origin + $y1, $strip - 0.4)}]
                 set high [expr {max($origin + $y2, $strip + 1.0)}]
@@ -597,6 +631,7 @@ proc draw_gm {name rscale iscale bias} {
                         tap_box $type [expr {min($v1, $v2)}] $bottom_strip [expr {max($v1, $v2)}] [expr {$top_strip + 0.6}]
                     }
                     set low [expr {$bottom_strip - 0.4}]
+                    set high [expr {max($high, $top_strip + 1.0)}]
                 }
                 if {$type eq "n"} {
                     rect nwell $outer $low $inner $high
@@ -617,14 +652,35 @@ proc draw_gm {name rscale iscale bias} {
             } else {
                 set y [expr {[lindex $channel_bottom $r] + $margin + 0.2 + $k * $gm_rail_pitch}]
             }
-            foreach net $track {dict set rail_y $band $net $y}
+            if {[llength $track] == 1} {
+                dict set rail_y $band [lindex $track 0] left $y
+                dict set rail_y $band [lindex $track 0] right $y
+            } else {
+                dict set rail_y $band [lindex $track 0] left $y
+                dict set rail_y $band [lindex $track 1] right $y
+            }
             incr k
         }
     }
+
+    # at each crossing one net of the pair stays on metal3 and the other
+    # passes on metal2; a pair that crosses again swaps the two
+    set bridged [dict create]
+    set crossings [dict create]
+    dict for {band list} $twists {
+        foreach twist $list {
+            set key [lsort $twist]
+            dict incr crossings $key
+            lassign $twist reversed other
+            set net [expr {[dict get $crossings $key] % 2 ? $reversed : $other}]
+            dict set bridged $band $net 1
+        }
+    }
+
     set span [dict create]
     foreach t $terms {
         lassign $t net x y band
-        set ry [dict get $rail_y $band $net]
+        set ry [dict get $rail_y $band $net [expr {$x < 0 ? "left" : "right"}]]
         rect m2 [expr {$x - 0.1}] [expr {min($y, $ry)}] [expr {$x + 0.1}] [expr {max($y, $ry)}]
         via via2 [expr {$x - 0.15}] [expr {$ry - 0.15}] [expr {$x + 0.15}] [expr {$ry + 0.15}]
         dict lappend span "$band $net" $x
@@ -636,34 +692,73 @@ proc draw_gm {name rscale iscale bias} {
         foreach part {upper lower} {
             if {![dict exists $bands "$r $part"]} continue
             foreach net [dict get $bands "$r $part"] {
-                set y [dict get $rail_y "$r $part" $net]
-                set xs [dict get $span "$r $part $net"]
+                set band "$r $part"
+                set sides [dict get $rail_y $band $net]
+                set xs [dict get $span "$band $net"]
                 set taps {}
                 if {[dict exists $spines $net]} {set taps [dict get $spines $net]}
                 if {$net in $fixed} {
                     set line [expr {[dict exists $bias $net] ? [dict get $bias $net] : $net}]
                     set taps [lines_of $line]
                 }
-                set xs [concat $xs $taps]
-                if {$net in $gm_ports && ![dict exists $first_rail $net]} {
-                    dict set first_rail $net $y
-                    lappend xs -13.5 13.5
+
+                # a twisted net: one rail on each side, each ending at the crossing
+                set pieces {}
+                if {[dict size $sides] == 2 && [dict get $sides left] != [dict get $sides right]} {
+                    if {$net in $gm_ports && ![dict exists $first_rail $net]} {error "first rail of $net is twisted"}
+                    set end [expr {[dict exists $bridged $band $net] ? 1.0 : 0.0}]
+                    foreach side {left right} sign {-1 1} {
+                        set side_xs [lmap x $xs {expr {$sign * $x > 0 ? $x : [continue]}}]
+                        set side_taps [lmap x $taps {expr {$sign * $x > 0 ? $x : [continue]}}]
+                        lappend side_xs [expr {$sign * $end}]
+                        lappend pieces [list [dict get $sides $side] $side_xs $side_taps]
+                    }
+                } else {
+                    lappend pieces [list [lindex [dict values $sides] 0] $xs $taps]
                 }
-                rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] \
-                    [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
-                if {$net in $gm_probed && ![dict exists $probes $net]} {
-                    dict set probes $net [list [lindex $xs 0] $y]
-                }
-                foreach x $taps {
-                    via via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-                    rect m4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-                }
-                if {[dict exists $spines $net]} {
-                    foreach x [dict get $spines $net] {dict lappend spine_y "$net $x" $y}
+
+                foreach piece $pieces {
+                    lassign $piece y xs taps
+                    set xs [concat $xs $taps]
+                    if {$net in $gm_ports && ![dict exists $first_rail $net]} {
+                        dict set first_rail $net $y
+                        lappend xs -13.5 13.5
+                    }
+                    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] \
+                        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
+                    if {$net in $gm_probed && ![dict exists $probes $net]} {
+                        dict set probes $net [list [lindex $xs 0] $y]
+                    }
+                    foreach x $taps {
+                        via via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                        rect m4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+                        if {[dict exists $spines $net]} {dict lappend spine_y "$net $x" $y}
+                    }
                 }
             }
         }
     }
+
+    # the crossings: a metal3 jog on the axis, and a metal2 jog under it
+    dict for {band list} $twists {
+        foreach twist $list {
+            foreach net $twist {
+                set low [expr {min([dict get $rail_y $band $net left], [dict get $rail_y $band $net right])}]
+                set high [expr {max([dict get $rail_y $band $net left], [dict get $rail_y $band $net right])}]
+                if {![dict exists $bridged $band $net]} {
+                    rect m3 -0.25 [expr {$low - 0.2}] 0.25 [expr {$high + 0.2}]
+                    continue
+                }
+                foreach side {left right} sign {-1 1} {
+                    set y [dict get $rail_y $band $net $side]
+                    via via2 [expr {$sign * 1.0 - 0.15}] [expr {$y - 0.15}] [expr {$sign * 1.0 + 0.15}] [expr {$y + 0.15}]
+                    rect m2 [expr {min(0, $sign * 1.0) - 0.15}] [expr {$y - 0.15}] [expr {max(0, $sign * 1.0) + 0.15}] [expr {$y + 0.15}]
+                }
+                rect m2 -0.15 [expr {$low - 0.15}] 0.15 [expr {$high + 0.15}]
+            }
+        }
+    }
+
     dict for {key ys} $spine_y {
         lassign $key net x
         rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]

@@ -146,7 +146,7 @@ the list in `signoff/pending`, which CI prints.
 | `tb/` | the sequencer's self-checking testbench and reset test, and `logic.py`, which runs them in Icarus |
 | `flow/` | the OpenROAD flow of the sequencer: design configuration, SDC, scripts and the reader of its timing and route reports |
 | `model/` | the Verilog-A transconductor model, the model filter, and the model bench, fit and sweeps |
-| `layout/` | `biquads.tcl`, the Magic script that draws the biquads from the transconductor procedures of `transconductor.tcl`, its GDS post-processing and plot, the capacitance symmetry (`capsym.py`) and the kit's rules measured on the GDS (`rules.py`) |
+| `layout/` | `biquads.tcl`, the Magic script that draws the biquads from the transconductor procedures of `transconductor.tcl`, its GDS post-processing and plot, the capacitance symmetry (`capsym.py`), the kit's rules measured on the GDS (`rules.py`) and the cells' shapes without a mirror partner (`mirror_xor.py`) |
 | `benches/` | ngspice testbenches, one per bench of the sign-off, and the readers of their noise shares and inner nets |
 | `signoff/` | the sign-off configurations (the whole filter and biquad1 alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the passive crossings and `crossings.py`, run by `make crossings` |
