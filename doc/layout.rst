@@ -255,6 +255,21 @@ tt,slow,fast`` on the layout before the pair became a quad. The whole filter's o
 extracted biquad1, are in the README's results table, from the last sign-off
 run.
 
+The split of the pair into halves can move the rows below. They come from
+``signoff sim signoff/natsym.toml mismatch`` and ``noise`` at tt, once on the
+quad (the extracted biquad1 and biquad2's schematic, both with the halves)
+and once on cf0f57f, before the split. Each half has its own mismatch draw,
+so the 30 samples of the two runs are different draws.
+
+=============================== ================ ================ ================
+Row at tt                        Limit            before the quad  quad
+=============================== ================ ================ ================
+cmrr_50hz (dB), worst sample     at least 60      111.39           108.52
+offset (mV), 3 sigma of 30       -10 to 10        -1.746 to 1.903  -1.883 to 1.820
+noise (uVrms)                    at most 60       48.54            47.91
+pair share of the noise (%)                       10.8             10.4
+=============================== ================ ================ ================
+
 Symmetry inside the cells
 -------------------------
 
