@@ -104,9 +104,9 @@ same neighbours and the same drop lengths as its mirror image. A net that is
 its own mirror image (dmid, cmc, cms and the bias lines) and a port (inp, inn,
 outp, outn), whose first rail crosses the axis, keep a track of their own.
 
-The input pair is drawn as a cross-coupled quad. Each pair device, A
-(Mpair_p on sp, inn and outp) and B (Mpair_n on sn, inp and outn), is split
-into two halves of 23.5/19 um. The first pair row holds A on the left and B
+The input pair is drawn as a cross-coupled quad of 23.5/19 um halves. Device A
+is Mpair_p1 and Mpair_p2 (sp, inn, outp) and device B is Mpair_n1 and
+Mpair_n2 (sn, inp, outn). The first pair row holds A on the left and B
 on the right, and the row below holds B on the left and A on the right, so
 each row is still a mirrored item and the mirror maps A onto B. The quad is
 centred on the axis, and both devices have their centroid at its centre. A
@@ -311,11 +311,12 @@ of sp/sn lies in the coupling of each source to its own cell's output
 quad). It comes from the first pair row's channel, where outp and outn keep
 their own tracks and only outp lies next to the sources' track.
 
-Two variants of the links were extracted and simulated at tt. With the ports
+Two variants of the links were extracted and run through the same block
+bench. With the ports
 of the second row on tracks of their own that cross the axis, instead of
 twisted, the block gave 90.65 dB at tt, 89.92 dB at slow and 91.62 dB at fast,
-although x1 then differed by 4.49 fF and sp/sn by 1.31 fF. That gain
-therefore comes from terms that cancel, not from smaller differences. Pairing
+although x1 then differed by 4.49 fF and sp/sn by 1.31 fF, which points to
+terms that cancel rather than to smaller differences. Pairing
 outp and outn in the first row's drain channel as well brought sp/sn to
 0.66 fF but da/db to 1.02 fF and x1 to 2.14 fF, and gave 84.31 dB at tt. The
 twisted ports give the smaller differences on x1 and the pair sources, so
@@ -324,8 +325,8 @@ they are the ones drawn.
 Each cell's GDS, XORed per layer with its own mirror image about the axis by
 ``layout/mirror_xor.py build/layout/biquad1.gds``, leaves 1,173 um2 of shapes
 without a mirror partner in ``gm_1u26`` and in ``gm_2u33`` (1,159 um2 before
-the quad). Of that, 1,160 um2 is Metal3 and
-7.8 um2 Metal2, which includes the three Metal2 passes at the crossings. The
+the quad). Of that, 1,160 um2 is Metal3 and 7.8 um2 Metal2, which includes
+the three Metal2 passes at the crossings. The
 variant with own port tracks left 1,245 um2 and the one with paired drains
 1,126 um2.
 
