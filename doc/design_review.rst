@@ -252,3 +252,73 @@ Minor findings of the third review:
        the MIM area against the rule.
      - The datasheet, which is not written yet and stands in the pending
        list.
+
+Symmetry inside the cells
+-------------------------
+
+Biquad1's extracted layout was read net pair by net pair after its first
+sign-off, and the plan for the common-centroid pairs was read against it. A
+run named here is a bench of ``signoff/biquad1.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.5
+     - The integrating nodes matched to 0.0018%, but every cell's own net
+       pairs differed by 2 to 5% (3.25 fF at the pair sources, 3.17 fF at the
+       first degeneration taps). A common-mode input moves the pair sources,
+       so the block's CMRR at 5 kHz stopped at 78.4 dB at slow.
+     - serious
+     - capsym prints every differential net pair, and the cells are redrawn
+       with both halves of every pair wired alike, aiming at 0.1 fF and
+       90 dB.
+     - ``capsym`` (``inner_pair_block``) and ``block``
+       (``cmrr_5khz_block``, ``cmrr_5khz_symmetric``).
+   * - R5.1
+     - A one-row A B B A quad maps each pair device onto itself under the
+       cell's mirror, so the outer and the inner device get different
+       wiring and the 0.1 fF target cannot hold.
+     - serious
+     - A two-row cross-coupled quad (A B over B A), which the mirror maps A
+       onto B.
+     - ``capsym`` (``inner_pair_block``) and ``centroid``.
+   * - R5.2
+     - The channel tracks were handed out by sorted net name, so the two
+       nets of every pair sat on different tracks with different neighbours,
+       although every device was mirrored exactly.
+     - serious
+     - One track per pair, the p net left of the axis and the n net right of
+       it. Ports and nets that are their own mirror image keep their own
+       tracks. The pair sources went from 3.25 to 0.99 fF and the block from
+       78.4 to 84.4 dB at slow.
+     - ``capsym`` (``inner_pair_block``), ``block`` and ``make couplings``.
+   * - R5.3
+     - A quad drawn A B over A B passes DRC, LVS (parallel halves are merged)
+       and every bench, because no simulation sees a gradient and the
+       extracted netlist has no coordinates.
+     - serious
+     - The centroid of each quad is measured on the GDS by
+       ``layout/centroid.py``, tested on generated layouts with known
+       answers, and one cell drawn A B over A B is planted as a fault.
+     - ``centroid`` (``centroid_distance``, ``half_area_deviation``) and the
+       fault ``tests/faults/quad_not_crossed.patch``.
+   * - R5.4
+     - Only the pair is free of a linear gradient. The tails and the loads
+       stay mirrored, so a gradient across the axis still offsets the cell
+       through them.
+     - minor
+     - The layout notes state it. No bench models gradients.
+     - The layout notes (Transconductors).
+   * - R5.5
+     - Link tracks grouped by device would cross nine times, with residues
+       of one sign, most of the 0.1 fF target.
+     - minor
+     - The links are ordered by pair (sources, then gates, then drains), so
+       they cross three times.
+     - ``capsym`` (``inner_pair_block``).
