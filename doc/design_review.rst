@@ -294,9 +294,13 @@ run named here is a bench of ``signoff/biquad1.toml``.
        although every device was mirrored exactly.
      - serious
      - One track per pair, the p net left of the axis and the n net right of
-       it. Ports and nets that are their own mirror image keep their own
-       tracks. The pair sources went from 3.25 to 0.99 fF and the block from
-       78.4 to 84.4 dB at slow.
+       it, and nets that are their own mirror image on tracks of their own.
+       The pair sources went from 3.25 to 0.99 fF and the block from 78.4 to
+       84.4 dB at slow. The ports first kept tracks of their own too, which
+       left inp beside outn and inn beside nothing alike (1.45 fF at the
+       inputs with the quads). Their first rails are now twisted pairs, and
+       the block reads 97.3 dB at slow with every inner pair within
+       0.089 fF.
      - ``capsym`` (``inner_pair_block``), ``block`` and ``make couplings``.
    * - R5.3
      - A quad drawn A B over A B passes DRC, LVS (parallel halves are merged)
@@ -320,5 +324,7 @@ run named here is a bench of ``signoff/biquad1.toml``.
        of one sign, most of the 0.1 fF target.
      - minor
      - The links are ordered by pair (sources, then gates, then drains), so
-       they cross three times.
+       they cross three times. The ports' twisted first rails add one
+       crossing each for the gates and the drains, which swap layers at
+       their second crossing.
      - ``capsym`` (``inner_pair_block``).

@@ -18,9 +18,9 @@ the bias lines, the trim lines, shorten and precharge) run down the axis on
 Metal4, mirror-symmetric about it. The node trunks run beside them on
 TopMetal1, x1 at 8 um and x2 at 12 um on either side, p halves on the left.
 
-The cell is 597 x 1684 um (1,006,140 um2, ``biquad1.area_um2`` of
-``signoff run signoff/biquad1.toml --only drc,lvs,pex``). Each ``gm_1u26`` is
-597 x 363 um and ``gm_2u33`` is 597 x 281 um. The NMOS row with its 80 um load
+The cell is 597 x 1676 um (1,001,461 um2, ``biquad1.area_um2`` of
+``signoff run signoff/biquad1.toml``). Each ``gm_1u26`` is 597 x 361 um and
+``gm_2u33`` is 597 x 279 um. The NMOS row with its 80 um load
 fingers sets the width, and the load resistor bank and the two rows of the
 pair's quad set most of the height of each transconductor.
 
@@ -101,8 +101,12 @@ by a Metal4 spine beside the axis. The two nets of a differential pair (sp and
 sn, ds1_p and ds1_n, da and db and the rest) share one track of a channel, the
 p net left of the axis and the n net right of it, so that each half has the
 same neighbours and the same drop lengths as its mirror image. A net that is
-its own mirror image (dmid, cmc, cms and the bias lines) and a port (inp, inn,
-outp, outn), whose first rail crosses the axis, keep a track of their own.
+its own mirror image (dmid, cmc, cms and the bias lines) keeps a track of its
+own. The ports (inp, inn, outp, outn) are paired like the inner nets. Their
+first rails must reach both trunks of the biquad, 13.5 um past the axis on
+either side, so in its first channel each port pair takes two tracks that
+cross at the axis, each net on its own side of one track and on the far side
+of the other.
 
 The input pair is drawn as a cross-coupled quad of 23.5/19 um halves. Device A
 is Mpair_p1 and Mpair_p2 (sp, inn, outp) and device B is Mpair_n1 and
@@ -120,12 +124,12 @@ own track, and the two tracks cross at the axis, which takes each net back to
 its own side. The link tracks are ordered by pair: the sources (sp, sn) and
 the well ties of the second row share one crossing in the channel below it,
 the drains (outp, outn) cross next to them, and the gates (inp, inn) cross in
-the channel above the second row. Each net pair therefore crosses exactly
-once, three crossings in all. At a crossing, A's net jogs across on Metal3
-and B's net passes under it on Metal2. A pair that crossed a second time
-would swap the two layers. The ports are twisted like the inner nets here,
-because their first rails, which reach the axis, lie in the first row's
-channel.
+the channel above the second row. The links cross three times, once per net
+pair. The ports' first rails, in the first row's channel, add one crossing of
+the gates and one of the drains, so inp and inn, and outp and outn, cross
+twice and sp and sn once. At a crossing one net jogs across on Metal3 and its
+partner passes under it on Metal2, and a pair that crosses a second time
+swaps the two layers.
 
 Only the pair is free of a linear gradient. The tails and the loads keep
 their mirrored placement, so a gradient across the axis still offsets the
@@ -180,18 +184,20 @@ with the drains on that cell's own outputs).
 Results
 -------
 
-``signoff run signoff/biquad1.toml`` with the pair as a quad finds no DRC
-error in the PDK's KLayout deck, LVS matched, and every row met but
-``inner_pair_block`` and ``cmrr_5khz_symmetric``, which are on the pending
-list. Every figure in this section comes from the extracted layout.
+``signoff run signoff/biquad1.toml``, on the layout with the ports' first
+rails twisted, finds no DRC error in the PDK's KLayout
+deck, LVS matched, every row met and both planted faults caught. Every figure
+in this section comes from the extracted layout.
 
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
 =========================== ============ ========== ========== ==========
-cmrr_5khz_block (dB)         at least 50  85.15      84.33      86.44
-cmrr_5khz_symmetric (dB)     at least 90  85.15      84.33      86.44
-imbalance_block (%)          at most 0.2  0.0040
-inner_pair_block (fF)        at most 0.1  1.45
+cmrr_5khz_block (dB)         at least 50  97.66      97.30      98.13
+cmrr_5khz_symmetric (dB)     at least 90  97.66      97.30      98.13
+imbalance_block (%)          at most 0.2  0.00077
+inner_pair_block (fF)        at most 0.1  0.089
+centroid_distance (um)       at most 0.1  0
+half_area_deviation (%)      at most 1    0
 lub_margin (um)              at least 0   0.22
 lub_violations               at most 0    0
 metal_space_margin (um)      at least 0   0.16
@@ -199,12 +205,13 @@ metal_space_violations       at most 0    0
 =========================== ============ ========== ========== ==========
 
 ``imbalance_block`` comes from the ``capsym`` bench, which runs
-``layout/capsym.py`` on the extracted netlist. The worst node is x1 (0.0040%)
-and x2 reads 0.0035%. The rules figures come from the ``rules`` bench, which
+``layout/capsym.py`` on the extracted netlist. The worst node is x1
+(0.00077%) and x2 reads 0.00006%. The worst inner pair is inp/inn (0.089 fF),
+followed by the pair sources of every cell (0.061 fF). The rules figures come from the ``rules`` bench, which
 runs ``layout/rules.py`` on the GDS. The closest N+ area lies 19.78 um from its
 nearest substrate tie, and the closest space beside a wide line is on Metal4
 (M4.e), 0.16 um above the rule. ``capsym`` and ``rules`` do not depend on the
-corner, so they are given once.
+corner, and neither does ``centroid``, so they are given once.
 
 ``layout/rules.py`` measures LU.b on every part of each N+ area, which is
 stricter than the PDK's deck, where one part within reach clears the area.
@@ -213,22 +220,19 @@ no shape. The script does not measure LU.a, which only the deck checks.
 
 The extracted wiring capacitance is the same at every corner, and the MIM
 follows its own corner (cap_cmim typical at tt, wcs at slow, bcs at fast).
-The node capacitances below are those that the ``capsym`` bench of
-``signoff sim signoff/biquad1.toml capsym`` printed from the extracted
-netlist, with the MIM at its typical value.
+The node capacitances below are those that ``layout/capsym.py`` printed from
+the extracted netlist of the same run, with the MIM at its typical value.
 
 ======= ============ ==============
 Half     wiring (fF)  total (pF)
 ======= ============ ==============
-x1p      1283.2       41.244
-x1n      1284.7       41.245
-outp     998.65       40.959
-outn     999.96       40.961
+x1p      1286.96      41.2475
+x1n      1287.25      41.2478
+outp     998.61       40.9592
+outn     998.59       40.9592
 ======= ============ ==============
 
-The halves of x1 differ by 1.48 fF and those of x2 by 1.31 fF, read from the
-extracted netlist of ``signoff run signoff/biquad1.toml --only
-drc,lvs,pex``.  Part of the
+The halves of x1 differ by 0.29 fF and those of x2 by 0.02 fF. Part of the
 wiring lies between the two halves of a node and between x1 and x2 of the
 same side, mostly along the trunks.
 
@@ -285,50 +289,53 @@ of the extracted capacitance of a net pair other than the integrating nodes,
 read from the same run's extracted netlist.
 
 =============================== ======== ======== ======== ===============================
-Step (run)                       tt (dB)  slow     fast     worst inner pair
+Step                             tt (dB)  slow     fast     worst inner pair
 =============================== ======== ======== ======== ===============================
 landed (feccc12)                 79.20    78.42    80.33    sp/sn, 3.25 fF
-one track per pair               85.12    84.35    86.35    inp/inn, 1.27 fF
+one track per pair (cf0f57f)     85.12    84.35    86.35    inp/inn, 1.27 fF
 cross-coupled quad               85.15    84.33    86.44    inp/inn, 1.45 fF
+ports' first rails twisted       97.66    97.30    98.13    inp/inn, 0.089 fF
 =============================== ======== ======== ======== ===============================
 
-The landed figures are those of the Results section as it stood at feccc12;
-the worst pair at feccc12 was read from ``signoff run signoff/biquad1.toml
---only pex`` on that commit. With one track per pair, sp/sn differ by 0.99 fF,
-lf by 0.75 fF, lc by 0.48 fF, da/db by 0.08 fF and ds1 to ds3, ts and tda/tdb
-by at most 0.005 fF. Outside the cells, inp/inn differ by 1.27 fF, x1 by
-1.66 fF and x2 by 1.38 fF. A variant that also paired the port rails outside
-their first channel brought sp/sn to 0.67 fF but moved x1 to 3.03 fF and the
-block to 83.70 dB at slow, so the ports keep their own tracks.
+The landed figures are those of the Results section as it stood at feccc12,
+and the worst pair at feccc12 was read from ``signoff run
+signoff/biquad1.toml --only pex`` on that commit. The quads were drawn before
+the remaining terms, because they change the channels that hold them.
 
-The quad's figures come from ``signoff sim signoff/biquad1.toml block`` and
-the extracted netlist of ``signoff run signoff/biquad1.toml --only
-drc,lvs,pex``. With the quad, sp/sn differ by 1.00 fF, lf by 0.78 fF, lc by
-0.48 fF, da/db by 0.08 fF and ds1 to ds3 and ts by at most 0.005 fF. Outside
-the cells, inp/inn differ by 1.45 fF, x1 by 1.48 fF and x2 by 1.31 fF. Most
-of sp/sn lies in the coupling of each source to its own cell's output
-(1.22 fF more from sp to outp than from sn to outn in xgin, 1.14 fF before the
-quad). It comes from the first pair row's channel, where outp and outn keep
-their own tracks and only outp lies next to the sources' track.
+With one track per pair, sp/sn differ by 0.99 fF, lf by 0.75 fF, lc by
+0.48 fF, da/db by 0.08 fF and ds1 to ds3, ts and tda/tdb by at most 0.005 fF.
+Outside the cells, inp/inn differ by 1.27 fF, x1 by 1.66 fF and x2 by
+1.38 fF. A variant that also paired the port rails outside their first
+channel brought sp/sn to 0.67 fF but moved x1 to 3.03 fF and the block to
+83.70 dB at slow.
 
-Two variants of the links were extracted and run through the same block
-bench. With the ports
-of the second row on tracks of their own that cross the axis, instead of
-twisted, the block gave 90.65 dB at tt, 89.92 dB at slow and 91.62 dB at fast,
-although x1 then differed by 4.49 fF and sp/sn by 1.31 fF, which points to
-terms that cancel rather than to smaller differences. Pairing
-outp and outn in the first row's drain channel as well brought sp/sn to
-0.66 fF but da/db to 1.02 fF and x1 to 2.14 fF, and gave 84.31 dB at tt. The
-twisted ports give the smaller differences on x1 and the pair sources, so
-they are the ones drawn.
+With the quad (``signoff run signoff/biquad1.toml`` on the merge of the quad,
+at the commit before the ports were twisted), sp/sn differ by 1.00 fF, lf by
+0.78 fF, inp/inn by 1.45 fF, x1 by 1.48 fF and x2 by 1.31 fF. Two variants
+of the quad's links were extracted and run through the block bench at the
+same time. Ports of the second row on tracks of their own gave 90.65, 89.92
+and 91.62 dB at tt, slow and fast, with x1 at 4.49 fF, which points to terms
+that cancel rather than to smaller differences. Pairing outp and outn in the
+first row's drain channel gave 84.31 dB at tt.
+
+``make couplings`` on the quad put the largest term on the input cell's
+gates: inp coupled 11.4 fF to x1n and inn only 7.8 fF to x1p, because each
+port still kept a track of its own in the first row's gate channel, with inp
+next to outn over 59 um and inn next to nothing of the kind. With the ports'
+first rails twisted as well, every pair of the cell is drawn as a mirror
+image except at its crossings. The pair sources then differ by 0.061 fF, the
+inputs by 0.089 fF, x1 by 0.29 fF and every other pair by at most 0.011 fF.
+The largest term left is the CMFB diode net cmc of xgin against dmid
+(-90.6 dB against the unit cell's gm), where cmc has no electrical mirror
+image (its place mirror cms is not its partner), and the terms summed per
+net pair stay below -113 dB for every true differential pair.
 
 Each cell's GDS, XORed per layer with its own mirror image about the axis by
-``layout/mirror_xor.py build/layout/biquad1.gds``, leaves 1,173 um2 of shapes
-without a mirror partner in ``gm_1u26`` and in ``gm_2u33`` (1,159 um2 before
-the quad). Of that, 1,160 um2 is Metal3 and 7.8 um2 Metal2, which includes
-the three Metal2 passes at the crossings. The
-variant with own port tracks left 1,245 um2 and the one with paired drains
-1,126 um2.
+``layout/mirror_xor.py build/layout/biquad1.gds``, leaves shapes without a
+mirror partner of 1,159 um2 with one track per pair, 1,173 um2 with the quad
+and 693 um2 with the ports twisted, in ``gm_1u26`` and ``gm_2u33`` alike. Of
+the last, 684 um2 is Metal3, mostly the rails of cmc and cms and the crossings,
+and 7.7 um2 Metal2.
 
 ``capsym`` prints the half-to-half difference of every differential net pair
 of biquad1 in fF (``pair_fF_xgin_sp`` for sp/sn of xgin, ``pair_fF_inp`` for
@@ -428,8 +435,22 @@ netlist has no label in the top cell (the check of ``layout/rules.py``).
 The tests in ``tests/test_centroid.py`` draw small layouts with known
 answers.
 
-Planted fault
--------------
+The ``centroid`` bench of ``signoff/biquad1.toml`` runs the script with
+``--quads 4``. On biquad1 it finds the four quads, one in each
+transconductor, with the two devices' centroids 0 um apart and the halves of
+each device equal in area. The gates of each quad sit 45.65 um either side of
+the axis, in two rows 39.5 um apart. The script takes under a second.
+
+Planted faults
+--------------
+
+``tests/faults/quad_not_crossed.patch`` draws the quad of ``gm_2u33`` (the
+damping cell xdamp) with its second row A B, as the first, instead of B A.
+The cell is still a mirror image with the same devices, wells and ties, and
+on a copy with the patch applied ``signoff run signoff/biquad1.toml --only
+drc,lvs`` passes both. ``layout/centroid.py`` puts that quad's centroids
+91.3 um apart, which fails ``centroid_distance``, and the fault check of
+``signoff run signoff/biquad1.toml`` reports the fault caught.
 
 ``tests/faults/x1n_trunk_strap.patch`` draws a Metal4 strap under the x1n
 trunk alone, from the bottom transconductor up to the node shorts. The strap

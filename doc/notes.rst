@@ -294,3 +294,36 @@ which set only one thread, while the sign-off's start-up file also loads the
 PDK's compiled devices. The sweeps' start-up file now loads them too, and
 fails when one is missing. The next run gave 0.27%, 1.16% and 5.86% THD at 80,
 160 and 320 mVpp (``make sweeps``, tt).
+
+Pair sources left unmatched by the channel order
+------------------------------------------------
+
+Biquad1's first extraction matched its integrating nodes to 0.0018% but left
+every cell's own net pairs 2 to 5% apart (3.25 fF at the pair sources), and
+the block's CMRR at 5 kHz at 78.4 dB at slow. Each channel handed out its
+tracks by sorted net name, so the two nets of a pair sat on different tracks
+with different neighbours. Each pair now shares one track, split at the axis,
+which gave 0.99 fF and 84.35 dB at slow (``signoff run
+signoff/biquad1.toml``, extracted).
+
+Port rails on tracks of their own
+---------------------------------
+
+With one track per pair and the quads drawn, the input cell's inp and inn
+still differed by 1.45 fF and the block stopped at 84.3 dB at slow. ``make
+couplings`` put the largest term on inp against x1n (11.4 fF) beside inn
+against x1p (7.8 fF). Each port kept a track of its own, so in the gate
+channel of xgin inp lay next to outn over 59 um and inn next to nothing of
+the kind. The ports' first rails are now twisted pairs as well, each net on
+its own side of one track and crossing to the other at the axis.
+
+Trunk joint shorted x1p to x1n
+------------------------------
+
+The first build with twisted port rails failed LVS with one MIM, one NMOS and
+one net missing. In biquads.tcl two stacks on the same trunk less than 2.5 um
+apart are joined, and the joint was drawn on Metal3 as well as Metal4 and
+Metal5. In xdamp, outp and inn both reach the x1n trunk, and their rails were
+now 2 um apart with outn's rail, on x1p, between them. The joint's Metal3
+shorted x1p to x1n. The joint is now drawn on Metal4 and Metal5 only, and LVS
+matches.

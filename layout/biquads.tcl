@@ -240,19 +240,24 @@ foreach {instance def nets} $cells {
     place $def $instance 0 $cursor
     set joints [dict create]
     dict for {port net} $nets {
-        set y [expr {$cursor + [dict get $gm_cell $def rails $port]}]
+        set rail [dict get $gm_cell $def rails $port]
         if {[dict exists $trunk_of $net]} {
             set x [dict get $trunk_of $net]
+            set y [expr {$cursor + [dict get $rail [expr {$x < 0 ? "left" : "right"}]]}]
             stack $x $y 3 6
             if {[dict exists $joints $x] && abs([dict get $joints $x] - $y) < 2.5} {
+                # not on metal3, where the rail between the two may be another net
                 set other [dict get $joints $x]
-                foreach layer {m3 m4 m5} {
+                foreach layer {m4 m5} {
                     rect $layer [expr {$x - 0.45}] [expr {min($y, $other)}] [expr {$x + 0.45}] [expr {max($y, $other)}]
                 }
             }
             dict set joints $x $y
         } else {
-            port_label $net m3 -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}]
+            # off the axis, where a twisted first rail crosses
+            set x [expr {[string index $net end] eq "p" ? -10 : 10}]
+            set y [expr {$cursor + [dict get $rail [expr {$x < 0 ? "left" : "right"}]]}]
+            port_label $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
 

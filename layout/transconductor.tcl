@@ -416,9 +416,8 @@ proc draw_gm {name rscale iscale bias} {
 
     # tracks: a differential pair shares one track, its p net left of the axis
     # and its n net right of it, so both see the same neighbours and drops.
-    # A net that is its own mirror image, and a port, whose first rail
-    # crosses the axis, keep a track of their own. A reversed pair, ports
-    # included, is twisted instead.
+    # A net that is its own mirror image keeps a track of its own. A reversed
+    # pair is twisted instead.
     set own_image $fixed
     dict for {band items} $mirror_pairs {
         foreach item $items {
@@ -435,20 +434,22 @@ proc draw_gm {name rscale iscale bias} {
         if {![dict exists $home $right]} {dict set home $right right}
     }
 
+    # a port's first rail must reach both sides for the biquad's trunks, so
+    # its pair is twisted there as well
+    set first_band [dict create]
+    foreach band $band_order {
+        foreach net [dict get $bands $band] {
+            if {$net in $gm_ports && ![dict exists $first_band $net]} {dict set first_band $net $band}
+        }
+    }
+
     set tracks [dict create]
     set twists [dict create]
     foreach band $band_order {
         set candidates {}
         foreach item [lsort -unique [dict get $mirror_pairs $band]] {
             lassign $item left right
-            set alone 0
-            foreach net $item {
-                if {$net in $own_image || $net in $gm_ports} {set alone 1}
-            }
-            if {$left ne $right && [dict get $home $left] eq "right" && $left ni $own_image && $right ni $own_image} {
-                set alone 0
-            }
-            if {!$alone} {lappend candidates $item}
+            if {$left ni $own_image && $right ni $own_image} {lappend candidates $item}
         }
         set uses [dict create]
         foreach item $candidates {foreach net $item {dict incr uses $net}}
@@ -469,7 +470,8 @@ proc draw_gm {name rscale iscale bias} {
             } elseif {[dict get $partner $net] ne ""} {
                 set other [dict get $partner $net]
                 lappend list [list $net $other]
-                if {[dict get $home $net] eq "right"} {
+                set first [expr {[dict exists $first_band $net] && [dict get $first_band $net] eq $band}]
+                if {[dict get $home $net] eq "right" || $first} {
                     lappend list [list $other $net]
                     dict lappend twists $band [list $net $other]
                 }
@@ -702,28 +704,29 @@ proc draw_gm {name rscale iscale bias} {
                     set taps [lines_of $line]
                 }
 
-                # a twisted net: one rail on each side, each ending at the crossing
+                # a twisted net: one rail on each side, each ending at the
+                # crossing; a port's first rail reaches 13.5 um past the axis
+                # on both sides for the biquad's trunks
+                set first [expr {$net in $gm_ports && ![dict exists $first_rail $net]}]
+                if {$first} {dict set first_rail $net $sides}
                 set pieces {}
                 if {[dict size $sides] == 2 && [dict get $sides left] != [dict get $sides right]} {
-                    if {$net in $gm_ports && ![dict exists $first_rail $net]} {error "first rail of $net is twisted"}
                     set end [expr {[dict exists $bridged $band $net] ? 1.0 : 0.0}]
                     foreach side {left right} sign {-1 1} {
                         set side_xs [lmap x $xs {expr {$sign * $x > 0 ? $x : [continue]}}]
                         set side_taps [lmap x $taps {expr {$sign * $x > 0 ? $x : [continue]}}]
                         lappend side_xs [expr {$sign * $end}]
+                        if {$first} {lappend side_xs [expr {$sign * 13.5}]}
                         lappend pieces [list [dict get $sides $side] $side_xs $side_taps]
                     }
                 } else {
+                    if {$first} {lappend xs -13.5 13.5}
                     lappend pieces [list [lindex [dict values $sides] 0] $xs $taps]
                 }
 
                 foreach piece $pieces {
                     lassign $piece y xs taps
                     set xs [concat $xs $taps]
-                    if {$net in $gm_ports && ![dict exists $first_rail $net]} {
-                        dict set first_rail $net $y
-                        lappend xs -13.5 13.5
-                    }
                     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] \
                         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
                     if {$net in $gm_probed && ![dict exists $probes $net]} {
