@@ -89,7 +89,7 @@ def rows_table(config, run):
         entries = by_row.get(spec["name"], [])
         cells = [figure_cell(entries, corner) for corner in CORNERS]
         if config.endswith("biquad1.toml"):
-            view = "biquad1 layout" if bench == "rules" else "biquad1 extracted"
+            view = "biquad1 layout" if bench in ("rules", "centroid") else "biquad1 extracted"
         else:
             view = VIEWS.get(bench, MIXED)
         condition = spec["about"]

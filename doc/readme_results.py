@@ -72,7 +72,8 @@ def main(argv):
     block = run.parent / "biquad1" / "spec" / "table.md"
     if not block.exists():
         raise SystemExit(f"no {block}: run signoff/biquad1.toml beside signoff/natsym.toml")
-    lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its extracted layout:", "",
+    lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its layout: the extracted "
+              "netlist, or the GDS itself for the rules and centroid benches:", "",
               block.read_text().strip()]
     lines += ["", END]
 
