@@ -184,10 +184,11 @@ with the drains on that cell's own outputs).
 Results
 -------
 
-``signoff run signoff/biquad1.toml``, on the layout with the ports' first
-rails twisted, finds no DRC error in the PDK's KLayout
+``signoff run signoff/biquad1.toml`` in the final ``bash .ci/run`` on a fresh
+clone of commit 9538183 finds no DRC error in the PDK's KLayout
 deck, LVS matched, every row met and both planted faults caught. Every figure
-in this section comes from the extracted layout.
+in this section comes from the extracted layout, except those of the rules
+and centroid benches, which are measured on the GDS.
 
 =========================== ============ ========== ========== ==========
 Row                          Limit        tt         slow       fast
@@ -248,32 +249,38 @@ extracted biquad1.
 ================================ ========== ========== ==========
 ``response``                      tt         slow       fast
 ================================ ========== ========== ==========
-f3db_mid_khz (kHz)                5.184      4.325      6.489
-shape_error_db (dB)               0.103      0.129      0.122
-pair_saturation_margin_mv (mV)    198.3      257.8      131.1
-load_saturation_margin_mv (mV)    90.6       102.5      54.9
-tail_saturation_margin_mv (mV)    232.7      63.2       396.0
+f3db_mid_khz (kHz)                5.252      4.368      6.573
+shape_error_db (dB)               0.138      0.155      0.160
+pair_saturation_margin_mv (mV)    146.9      205.5      80.3
+load_saturation_margin_mv (mV)    90.9       103.1      54.6
+tail_saturation_margin_mv (mV)    284.4      115.4      447.2
 ================================ ========== ========== ==========
 
-These come from ``signoff sim signoff/natsym.toml response --corner
-tt,slow,fast`` on the layout before the pair became a quad. The whole filter's other rows, with the
-extracted biquad1, are in the README's results table, from the last sign-off
-run.
+These come from the ``response`` bench of the final ``bash .ci/run`` on a
+fresh clone of commit 9538183, which the README's results name. Before the
+quad, on the landed layout, the same bench gave 5.184, 4.325 and 6.489 kHz at
+mid code and pair margins of 198.3, 257.8 and 131.1 mV. The pair halves need
+about 51 mV less source-gate voltage than the single 47 um devices in the
+PDK's model, which moves the margins between the pairs and the tails (see the
+design notes). The whole filter's other rows, with the extracted biquad1, are
+in the README's results table, from the same run.
 
 The split of the pair into halves can move the rows below. They come from
-``signoff sim signoff/natsym.toml mismatch`` and ``noise`` at tt, once on the
-quad (the extracted biquad1 and biquad2's schematic, both with the halves)
-and once on cf0f57f, before the split. Each half has its own mismatch draw,
-so the 30 samples of the two runs are different draws.
+``signoff sim signoff/natsym.toml mismatch`` and ``noise`` at tt, once on
+cf0f57f, before the split, and once on the quad (the extracted biquad1 and
+biquad2's schematic, both with the halves), and from the final CI run with
+the ports' first rails twisted. Each half has its own mismatch draw, and the
+extracted devices are numbered anew with each layout, so the 30 samples of
+each run are different draws.
 
-=============================== ================ ================ ================
-Row at tt                        Limit            before the quad  quad
-=============================== ================ ================ ================
-cmrr_50hz (dB), worst sample     at least 60      111.39           108.52
-offset (mV), 3 sigma of 30       -10 to 10        -1.746 to 1.903  -1.883 to 1.820
-noise (uVrms)                    at most 60       48.54            47.91
-pair share of the noise (%)                       10.8             10.4
-=============================== ================ ================ ================
+=============================== ============= ================ ================ ================
+Row at tt                        Limit         before the quad  quad             ports twisted
+=============================== ============= ================ ================ ================
+cmrr_50hz (dB), worst sample     at least 60   111.39           108.52           110.94
+offset (mV), 3 sigma of 30       -10 to 10     -1.746 to 1.903  -1.883 to 1.820  -1.275 to 1.165
+noise (uVrms)                    at most 60    48.54            47.91            47.91
+pair share of the noise (%)                    10.8             10.4             10.40
+=============================== ============= ================ ================ ================
 
 Symmetry inside the cells
 -------------------------

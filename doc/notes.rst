@@ -327,3 +327,18 @@ Metal5. In xdamp, outp and inn both reach the x1n trunk, and their rails were
 now 2 um apart with outn's rail, on x1p, between them. The joint's Metal3
 shorted x1p to x1n. The joint is now drawn on Metal4 and Metal5 only, and LVS
 matches.
+
+Pair halves lowered the source-gate voltage
+-------------------------------------------
+
+Splitting each pair device into two 23.5/19 um halves for the quad moved the
+pair sources of the whole filter (``response``, biquad1 extracted) by about
+51 mV toward the gates at every corner. The least source-drain margin of the
+pairs fell from 198.3, 257.8 and 131.1 mV to 146.9, 205.5 and 80.3 mV at tt,
+slow and fast, and that of the tails rose by the same amount. A bare
+operating point at tt, 130 nA per device, gave 0.380 V of source-gate voltage
+for one 47/19 um PMOS and 0.328 V for two 23.5/19 um halves in parallel. At a
+fixed current per width the PDK's model asks more source-gate voltage of a
+wider finger above about 25 um (0.323 V at 10 um, 0.364 V at 40 um, 0.436 V
+at 94 um). The halves stay in the design, because the quad needs them, and
+every row stays met. Mid code at tt moved from 5.184 to 5.252 kHz.
