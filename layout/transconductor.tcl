@@ -654,13 +654,8 @@ proc draw_gm {name rscale iscale bias} {
             } else {
                 set y [expr {[lindex $channel_bottom $r] + $margin + 0.2 + $k * $gm_rail_pitch}]
             }
-            if {[llength $track] == 1} {
-                dict set rail_y $band [lindex $track 0] left $y
-                dict set rail_y $band [lindex $track 0] right $y
-            } else {
-                dict set rail_y $band [lindex $track 0] left $y
-                dict set rail_y $band [lindex $track 1] right $y
-            }
+            dict set rail_y $band [lindex $track 0] left $y
+            dict set rail_y $band [lindex $track end] right $y
             incr k
         }
     }
@@ -690,53 +685,49 @@ proc draw_gm {name rscale iscale bias} {
     set first_rail [dict create]
     set probes [dict create]
     set spine_y [dict create]
-    foreach r [lsort -integer [lsort -unique [lmap b [dict keys $bands] {lindex $b 0}]]] {
-        foreach part {upper lower} {
-            if {![dict exists $bands "$r $part"]} continue
-            foreach net [dict get $bands "$r $part"] {
-                set band "$r $part"
-                set sides [dict get $rail_y $band $net]
-                set xs [dict get $span "$band $net"]
-                set taps {}
-                if {[dict exists $spines $net]} {set taps [dict get $spines $net]}
-                if {$net in $fixed} {
-                    set line [expr {[dict exists $bias $net] ? [dict get $bias $net] : $net}]
-                    set taps [lines_of $line]
-                }
+    foreach band $band_order {
+        foreach net [dict get $bands $band] {
+            set sides [dict get $rail_y $band $net]
+            set xs [dict get $span "$band $net"]
+            set taps {}
+            if {[dict exists $spines $net]} {set taps [dict get $spines $net]}
+            if {$net in $fixed} {
+                set line [expr {[dict exists $bias $net] ? [dict get $bias $net] : $net}]
+                set taps [lines_of $line]
+            }
 
-                # a twisted net: one rail on each side, each ending at the
-                # crossing; a port's first rail reaches 13.5 um past the axis
-                # on both sides for the biquad's trunks
-                set first [expr {$net in $gm_ports && ![dict exists $first_rail $net]}]
-                if {$first} {dict set first_rail $net $sides}
-                set pieces {}
-                if {[dict size $sides] == 2 && [dict get $sides left] != [dict get $sides right]} {
-                    set end [expr {[dict exists $bridged $band $net] ? 1.0 : 0.0}]
-                    foreach side {left right} sign {-1 1} {
-                        set side_xs [lmap x $xs {expr {$sign * $x > 0 ? $x : [continue]}}]
-                        set side_taps [lmap x $taps {expr {$sign * $x > 0 ? $x : [continue]}}]
-                        lappend side_xs [expr {$sign * $end}]
-                        if {$first} {lappend side_xs [expr {$sign * 13.5}]}
-                        lappend pieces [list [dict get $sides $side] $side_xs $side_taps]
-                    }
-                } else {
-                    if {$first} {lappend xs -13.5 13.5}
-                    lappend pieces [list [lindex [dict values $sides] 0] $xs $taps]
+            # a twisted net: one rail on each side, each ending at the
+            # crossing; a port's first rail reaches 13.5 um past the axis
+            # on both sides for the biquad's trunks
+            set first [expr {$net in $gm_ports && ![dict exists $first_rail $net]}]
+            if {$first} {dict set first_rail $net $sides}
+            set pieces {}
+            if {[dict size $sides] == 2 && [dict get $sides left] != [dict get $sides right]} {
+                set end [expr {[dict exists $bridged $band $net] ? 1.0 : 0.0}]
+                foreach side {left right} sign {-1 1} {
+                    set side_xs [lmap x $xs {expr {$sign * $x > 0 ? $x : [continue]}}]
+                    set side_taps [lmap x $taps {expr {$sign * $x > 0 ? $x : [continue]}}]
+                    lappend side_xs [expr {$sign * $end}]
+                    if {$first} {lappend side_xs [expr {$sign * 13.5}]}
+                    lappend pieces [list [dict get $sides $side] $side_xs $side_taps]
                 }
+            } else {
+                if {$first} {lappend xs -13.5 13.5}
+                lappend pieces [list [lindex [dict values $sides] 0] $xs $taps]
+            }
 
-                foreach piece $pieces {
-                    lassign $piece y xs taps
-                    set xs [concat $xs $taps]
-                    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] \
-                        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
-                    if {$net in $gm_probed && ![dict exists $probes $net]} {
-                        dict set probes $net [list [lindex $xs 0] $y]
-                    }
-                    foreach x $taps {
-                        via via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-                        rect m4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-                        if {[dict exists $spines $net]} {dict lappend spine_y "$net $x" $y}
-                    }
+            foreach piece $pieces {
+                lassign $piece y xs taps
+                set xs [concat $xs $taps]
+                rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
+                if {$net in $gm_probed && ![dict exists $probes $net]} {
+                    dict set probes $net [list [lindex $xs 0] $y]
+                }
+                foreach x $taps {
+                    via via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                    rect m4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+                    if {[dict exists $spines $net]} {dict lappend spine_y "$net $x" $y}
                 }
             }
         }
