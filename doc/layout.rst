@@ -185,7 +185,7 @@ Results
 -------
 
 ``signoff run signoff/biquad1.toml`` in the final ``bash .ci/run`` on a fresh
-clone of commit 9538183 finds no DRC error in the PDK's KLayout
+clone of commit 26c1143 finds no DRC error in the PDK's KLayout
 deck, LVS matched, every row met and both planted faults caught. Every figure
 in this section comes from the extracted layout, except those of the rules
 and centroid benches, which are measured on the GDS.
@@ -257,7 +257,7 @@ tail_saturation_margin_mv (mV)    284.4      115.4      447.2
 ================================ ========== ========== ==========
 
 These come from the ``response`` bench of the final ``bash .ci/run`` on a
-fresh clone of commit 9538183, which the README's results name. Before the
+fresh clone of commit 26c1143, which the README's results name. Before the
 quad, on the landed layout, the same bench gave 5.184, 4.325 and 6.489 kHz at
 mid code and pair margins of 198.3, 257.8 and 131.1 mV. The pair halves need
 about 51 mV less source-gate voltage than the single 47 um devices in the
