@@ -5,10 +5,10 @@
 * the input is referred to one half's source: the other half's source is
 * quiet, so that source alone is the differential input
 
-* benches/noise_shares.py splits the output noise by device role from the
-* instance names of the schematic, so the shares mean something only on the
-* schematic (signoff sim with --schematic); the devices of a drawn block are
-* renumbered and land in the unassigned share, while the total stays exact
+* benches/noise_shares.py splits the output noise by device role, by instance
+* name in a block simulated from its schematic and by model and nets in an
+* extracted one, whose devices are renumbered; it prints which view each block
+* came from and fails on a device that no rule claims
 .control
 noise v(outp,outn) vsigp dec 20 1 5k 1
 setplot noise2

@@ -33,7 +33,7 @@ With the kit's OSDI devices, ngspice's whole-device lines in the noise2 plot
 (for example ``onoise_total_n.x.xmpair_p.nsg13_lv_pmos``) are larger than the
 root sum of that device's own noise sources, and together they came to
 83 uV against an ``onoise_total`` of 64.7 uV (``noise``, tt). The sources
-themselves add up to ``onoise_total`` exactly. ``tools/noise_shares.py``
+themselves add up to ``onoise_total`` exactly. ``benches/noise_shares.py``
 adds only the sources and fails when they miss ``onoise_total`` by more than
 1% of its power.
 
