@@ -8,7 +8,10 @@ PYTHON ?= python3
 
 .PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings clean
 
-BENCHES := response trim cmrr mismatch noise wakeup powerdown stability startup restart model logic flow
+# widest and longest first, since make typical starts the first that fits
+BENCHES := model mismatch wakeup startup flow noise restart powerdown response trim cmrr stability capsym logic
+CORES ?= $(shell nproc)
+OUT ?= build/signoff/natsym.sim
 
 all: netlist rtl layout model
 
@@ -19,15 +22,11 @@ setup:
 test: setup netlist rtl layout model
 	$(PYTHON) -m pytest -q tests
 
-# the main job: every bench once at typical, then the results; a bench with a
+# the main job: every bench once at typical, side by side on CORES cores, each
+# table printed as its bench ends and each run in OUT.BENCH; a bench with a
 # missed or failed row is named at the end and makes the target fail
 typical: setup netlist rtl layout model
-	@missed=""; \
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/natsym.toml $$bench --corner tt || missed="$$missed $$bench"; \
-	done; \
-	for bench in $(BENCHES); do cat build/signoff/natsym.sim.$$bench/spec/table.md; done; \
-	if [ -n "$$missed" ]; then echo "benches with a missed or failed row at typical:$$missed"; exit 1; fi
+	@$(PYTHON) tools/typical.py --cores $(CORES) --out $(OUT) $(BENCHES)
 
 # the whole sign-off, every corner and the mismatch samples
 signoff: setup netlist rtl layout model
