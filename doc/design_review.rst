@@ -238,10 +238,12 @@ Minor findings of the third review:
        the CMFB load shares from net voltages through ``benches/inner_nets.py``,
        which finds each net under its schematic name or its flat extracted
        name, and the layout labels every probed inner net in the top cell.
-       The noise shares are read by instance name and are meaningful on the
-       schematic only, which the noise bench says.
+       The noise shares are read by instance name in a block simulated from
+       its schematic and by model and labelled nets in an extracted block,
+       and the noise bench prints which view each block came from.
      - ``response``, ``mismatch`` and ``noise`` with the extracted biquad1
-       in the sign-off run, and the pytest cases of ``inner_nets``.
+       in the sign-off run, and the pytest cases of ``inner_nets`` and
+       ``noise_shares``.
    * - Magic's cap_cmim generator stops at 30 um a side, so the first cut's
        40.8 um units could not be drawn.
      - 32 units of 28.8 um per node half, in the schematic and the layout.

@@ -282,6 +282,13 @@ noise (uVrms)                    at most 60    48.54            47.91           
 pair share of the noise (%)                    10.8             10.4             10.40
 =============================== ============= ================ ================ ================
 
+The pair shares above were read before the noise bench gave the devices of
+an extracted block a role, so where biquad1 was extracted they count
+biquad2's pairs only. With every extracted device assigned by its model and
+nets, the pair share at tt is
+32.07% (``signoff sim signoff/natsym.toml noise --corner tt`` on 353270c,
+the extracted biquad1 beside biquad2's schematic, noise 47.91 uVrms).
+
 Symmetry inside the cells
 -------------------------
 

@@ -207,7 +207,7 @@ nets by their schematic names, and the sign-off keeps only the top cell's
 labels and names a net only where LVS matches it to exactly one schematic net.
 xgin and xgfb are identical cells, so their inner nets came out unnamed, and
 the post script stopped on "no vector for net xdut.xbq1.xgin.xcore.lf_p". The
-benches now save every node and ``tools/inner_nets.py`` finds each net under
+benches now save every node and ``benches/inner_nets.py`` finds each net under
 its schematic name or its flat extracted name, and the layout labels every
 probed inner net in the top cell (``xgin_xcore_lf_p`` and so on). The
 saturation margins and load shares come from net voltages only, never from

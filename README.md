@@ -122,7 +122,7 @@ their absence stops the set-up with a message).
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the leaves, draws biquad1, compiles the sequencer and the model, runs every bench once at the typical corner and prints the results; it ends with an error naming each bench that missed a row |
+| `make typical` | netlists the leaves, draws biquad1, compiles the sequencer and the model, then runs every bench once at the typical corner, side by side on `CORES` cores (every core unless set), and prints each bench's table as it ends; it ends with an error naming each bench that missed a row. With `CORES=4` it took 9 min 30 s from a build folder without netlists, layout or model (one run on commit 8f2ddb1, while other jobs kept 1 to 4 of the machine's other 4 cores busy), and the mismatch bench's 30 samples on 2 cores were 7 min 53 s of it |
 | `make test` | the same build, then the tests of the project's own measurement, fitting and logic code |
 | `make signoff` | the whole sign-off: every bench at every corner and the mismatch samples |
 | `make layout` | draws biquad1 with Magic into `build/layout/biquad1.gds` |
@@ -155,6 +155,6 @@ the list in `signoff/pending`, which CI prints.
 | `benches/` | ngspice testbenches, one per bench of the sign-off, and the readers of their noise shares and inner nets |
 | `signoff/` | the sign-off configurations (the whole filter and biquad1 alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the passive crossings and `crossings.py`, run by `make crossings` |
-| `tools/` | `setup.sh`, which installs what the build and the tests use |
+| `tools/` | `setup.sh`, which installs what the build and the tests use, and `typical.py`, which runs the benches of `make typical` side by side |
 | `tests/` | the tests of the project's own measurement, fitting and logic code; `tests/faults/` holds the planted faults |
 | `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of biquad1, and the crossings and sweeps records |
