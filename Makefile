@@ -70,17 +70,25 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | buil
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
 	@test -s $@
 
-layout: build/layout/biquad1.gds build/lvs/biquad1.spice
+layout: build/layout/biquad1.gds build/layout/biquad2.gds build/lvs/biquad1.spice build/lvs/biquad2.spice
 
-build/layout/biquad1.gds: layout/biquads.tcl layout/transconductor.tcl layout/extblock.py | build/layout
-	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/biquads.tcl </dev/null
+# each biquad in a Magic run and a folder of its own
+build/layout/%.gds: layout/biquads.tcl layout/transconductor.tcl layout/extblock.py | build/layout
+	rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && BIQUAD=$* magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/biquads.tcl </dev/null
+	mv build/layout/$*/$*.gds $@
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
 # the schematic that LVS compares with: biquad1 over its leaf netlists
 build/lvs/biquad1.spice: spice/biquad1.spice $(NETLISTS) | build/lvs
 	{ cat spice/biquad1.spice build/netlist/gm_1u26.spice; \
 	  sed -n '/^.subckt gm_2u33/,/^.ends/p' build/netlist/gm_2u33.spice; \
+	  cat build/netlist/integrator_cap.spice build/netlist/node_short.spice; } > $@
+
+build/lvs/biquad2.spice: spice/biquad2.spice $(NETLISTS) | build/lvs
+	{ cat spice/biquad2.spice build/netlist/gm_1u26.spice; \
+	  sed -n '/^.subckt gm_0u96/,/^.ends/p' build/netlist/gm_0u96.spice; \
 	  cat build/netlist/integrator_cap.spice build/netlist/node_short.spice; } > $@
 
 build/netlist build/rtl build/layout build/lvs build/model:
@@ -103,9 +111,10 @@ build/rtl/natsym_wake.vvp: rtl/natsym_wake.sv | build/rtl
 logic:
 	$(PYTHON) tb/logic.py
 
-# the picture in doc/, remade by hand after a layout change
-plot: build/layout/biquad1.gds
-	$${PYTHON_EXE:-python3} layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad1.png 600
+# the pictures in doc/, remade by hand after a layout change
+plot: build/layout/biquad1.gds build/layout/biquad2.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad1.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad1.png 600
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad2.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/biquad2.png 600
 
 # the sequencer through the kit's OpenROAD flow into build/flow, and its
 # routed timing at slow and fast

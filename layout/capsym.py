@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Half-to-half capacitance of biquad1's integrating nodes and differential net pairs, from its flat extracted netlist."""
+"""Half-to-half capacitance of a biquad's integrating nodes and differential net pairs, from its flat extracted netlist."""
 import argparse
 import re
 import sys

@@ -18,35 +18,4 @@ xc2n outn vss integrator_cap
 
 xs1 x1p x1n vcm shorten precharge vss node_short
 xs2 outp outn vcm shorten precharge vss node_short
-
-* estimated wire loads of each cell, as in the leaf before it was drawn; a
-* name like xgin.xcore.sp reaches the cell's internal node of that name
-xw_xgin_sp xgin.xcore.sp vss cparasitic c=5f
-xw_xgin_sn xgin.xcore.sn vss cparasitic c=5f
-xw_xgin_cmc xgin.xcore.cmc vss cparasitic c=5f
-xw_xgin_inp inp vss cparasitic c=5f
-xw_xgin_inn inn vss cparasitic c=5f
-xw_xgin_outp x1p vss cparasitic c=10f
-xw_xgin_outn x1n vss cparasitic c=10f
-xw_xdamp_sp xdamp.xcore.sp vss cparasitic c=5f
-xw_xdamp_sn xdamp.xcore.sn vss cparasitic c=5f
-xw_xdamp_cmc xdamp.xcore.cmc vss cparasitic c=5f
-xw_xdamp_inp outp vss cparasitic c=5f
-xw_xdamp_inn outn vss cparasitic c=5f
-xw_xdamp_outp outn vss cparasitic c=10f
-xw_xdamp_outn outp vss cparasitic c=10f
-xw_xgint_sp xgint.xcore.sp vss cparasitic c=5f
-xw_xgint_sn xgint.xcore.sn vss cparasitic c=5f
-xw_xgint_cmc xgint.xcore.cmc vss cparasitic c=5f
-xw_xgint_inp x1p vss cparasitic c=5f
-xw_xgint_inn x1n vss cparasitic c=5f
-xw_xgint_outp outp vss cparasitic c=10f
-xw_xgint_outn outn vss cparasitic c=10f
-xw_xgfb_sp xgfb.xcore.sp vss cparasitic c=5f
-xw_xgfb_sn xgfb.xcore.sn vss cparasitic c=5f
-xw_xgfb_cmc xgfb.xcore.cmc vss cparasitic c=5f
-xw_xgfb_inp outp vss cparasitic c=5f
-xw_xgfb_inn outn vss cparasitic c=5f
-xw_xgfb_outp x1n vss cparasitic c=10f
-xw_xgfb_outn x1p vss cparasitic c=10f
 .ends biquad2
