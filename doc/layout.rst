@@ -1,12 +1,14 @@
-Layout of biquad1
-=================
+Layout of the biquads
+=====================
 
-Biquad1 is drawn by ``layout/biquads.tcl`` in Magic with the PDK's device
-generators and via procedures, and ``make layout`` writes
-``build/layout/biquad1.gds``. ``layout/extblock.py`` then adds EXTBlock over
-every rppd, because Magic's GDS output leaves that layer out and the
-extraction would otherwise see no resistor. ``make plot`` redraws
-``doc/biquad1.png`` from the GDS with ``layout/plot.py``.
+Both biquads are drawn by ``layout/biquads.tcl`` in Magic with the PDK's
+device generators and via procedures, and ``make layout`` writes
+``build/layout/biquad1.gds`` and ``build/layout/biquad2.gds``. One procedure
+draws each biquad from its own entry of a table in the script, and biquad1 is
+described first. ``layout/extblock.py`` then adds EXTBlock over every rppd,
+because Magic's GDS output leaves that layer out and the extraction would
+otherwise see no resistor. ``make plot`` redraws ``doc/biquad1.png`` and
+``doc/biquad2.png`` from the GDS with ``layout/plot.py``.
 
 Floorplan
 ---------
@@ -46,9 +48,10 @@ narrower than 30 um wherever no MIM covers it so that no slit is needed.
 
 A ring of 3 um wide MIM strips with both plates on vss surrounds the array.
 The PDK recommends at most 174,800 um2 of MIM per chip (MIM.gR). Biquad1 uses
-63% of that. Biquad2, still schematic, needs the same again, so the whole
-filter would use 220,700 um2 and exceed the recommendation by 26%. MIM.gR is
-not met for the whole filter.
+63% of that. Biquad2 holds the same array and ring, so the two biquads
+together hold 220,703 um2 and exceed the recommendation by 26%. MIM.gR is
+not met for the whole filter. The areas below are the merged MIM layer of
+each GDS.
 
 ======================= ========== ============
 MIM                      um2        of MIM.gR
@@ -56,19 +59,20 @@ MIM                      um2        of MIM.gR
 128 units of biquad1     106,168    61%
 dummy ring of biquad1    4,183      2%
 biquad1                  110,352    63%
-whole filter, estimated  220,700    126%
+biquad2                  110,352    63%
+both biquads             220,703    126%
 ======================= ========== ============
 
 Transconductors
 ---------------
 
 ``gm_1u26`` and ``gm_2u33`` are each drawn once as a cell and placed four
-times in all. Every size comes from one table at the top of the script
+times in biquad1, and ``gm_1u26`` and ``gm_0u96`` four times in biquad2. Every size comes from one table at the top of the script
 (``gm_sizes``), which follows the schematic typed out by
 ``xschem/gen_gm_cell.py`` and ``xschem/gm_units.py``. The ``variants`` table
 gives each cell's scales: the degeneration bars are multiplied by ``rscale``
 and the tail and load bars are divided by ``iscale`` (1 and 1 for
-``gm_1u26``, 0.47 and 1.84 for ``gm_2u33``).
+``gm_1u26``, 0.47 and 1.84 for ``gm_2u33``, 1.26 and 0.76 for ``gm_0u96``).
 
 ================================== ========================= ==================================
 Device                             Schematic (um)            Drawn
@@ -237,6 +241,80 @@ The halves of x1 differ by 0.29 fF and those of x2 by 0.02 fF. Part of the
 wiring lies between the two halves of a node and between x1 and x2 of the
 same side, mostly along the trunks.
 
+Biquad2
+-------
+
+Biquad2 is drawn by the same procedure as biquad1, ``draw_biquad`` in
+``layout/biquads.tcl``, from its own entry of the ``biquads`` table: its two
+nodes with their p and n nets, their trunks, the node of each pair of array
+rows, and its cells with their port-to-net maps. Its nodes x3 and x4 carry the
+net names of biquad1's x1 and x2 (x1p and x1n, outp and outn), so the array,
+the dummy ring, the node shorts, the trunks (x3 at 8 um and x4 at 12 um) and
+the ports are drawn exactly as in biquad1, and the MIM is the same.
+
+The cells differ. The damping cell is ``gm_0u96`` on the output node, with its
+inputs on the outp and outn trunks and its outputs crossed back onto them, and
+the cells run xgin, xgint, xdamp, xgfb from the top, in the schematic's order.
+Two ports of xdamp land on each out trunk, so their stacks are joined on
+Metal4 and Metal5 as in biquad1's xdamp. The schematic holds no dummy gate on
+x3, so none is drawn. LVS compares the layout with that schematic.
+
+The cell is 597 x 1810 um (``biquad2.area_um2`` 1.0815e6 um2). ``gm_0u96`` is
+597 x 413 um, taller than ``gm_1u26`` because its load and tail resistors are
+divided by its iscale of 0.76 and its degeneration is multiplied by its rscale
+of 1.26.
+
+.. image:: biquad2.png
+   :width: 300
+
+Each biquad is drawn in a Magic run of its own, with the biquad named in the
+environment (``BIQUAD``) and its cells in a folder of its own under
+``build/layout``. Biquad1's GDS did not change when its drawing became a
+procedure: every layer XORs empty against the GDS built before, and the top
+cell's labels are identical.
+
+``signoff run signoff/biquad2.toml --out build/signoff/bq2-run`` on commit
+9fba4f5 finds no DRC error, LVS matched and every row met (SIGNOFF PASS). The
+figures below come from the extracted layout, except those of the rules and
+centroid benches, which are measured on the GDS.
+
+=========================== ============ ========== ========== ==========
+Row                          Limit        tt         slow       fast
+=========================== ============ ========== ========== ==========
+cmrr_5khz_block (dB)         at least 50  117.36     116.57     118.29
+cmrr_5khz_symmetric (dB)     at least 90  117.36     116.57     118.29
+imbalance_block (%)          at most 0.2  0.00043
+inner_pair_block (fF)        at most 0.1  0.089
+centroid_distance (um)       at most 0.1  0
+half_area_deviation (%)      at most 1    0
+lub_margin (um)              at least 0   0.22
+lub_violations               at most 0    0
+metal_space_margin (um)      at least 0   0.16
+metal_space_violations       at most 0    0
+=========================== ============ ========== ========== ==========
+
+The block bench (``benches/block2.sp``) drives biquad2 alone through the bias
+block, with 1 kOhm per half at the input, vcm through 10 kOhm and 100 pF, and
+the macro's output load of 0.5 pF per half. The worst integrating node is x4
+(0.00043%), and x3 reads 0.00026%. The worst inner pair is inp/inn
+(0.089 fF), followed by the pair sources of every cell (0.061 fF), the same
+as in biquad1. The halves of x3 differ by 0.097 fF and those of x4 by
+0.160 fF. The centroid bench finds the four quads, ``gm_0u96`` among them,
+with both centroids of each quad 0 um apart. The LU.b and metal-space margins
+equal biquad1's.
+
+======= ============ ==============
+Half     wiring (fF)  total (pF)
+======= ============ ==============
+x1p      1122.50      41.0831
+x1n      1122.60      41.0832
+outp     1205.38      41.1660
+outn     1205.54      41.1661
+======= ============ ==============
+
+``layout/mirror_xor.py build/layout/biquad2.gds gm_1u26 gm_0u96`` leaves
+693 um2 without a mirror partner in each cell, as in ``gm_1u26`` of biquad1.
+
 Whole filter with the extracted biquad1
 ---------------------------------------
 
@@ -281,6 +359,36 @@ offset (mV), 3 sigma of 30       -10 to 10     -1.746 to 1.903  -1.883 to 1.820 
 noise (uVrms)                    at most 60    48.54            47.91            47.91
 pair share of the noise (%)                    10.8             10.4             10.40
 =============================== ============= ================ ================ ================
+
+Whole filter with both biquads extracted
+----------------------------------------
+
+With biquad2's layout in ``signoff/natsym.toml``, every bench of the whole
+filter simulates both extracted biquads, and only the bias block stays
+schematic. Two benches have been run so far, at tt only, with ``signoff sim
+signoff/natsym.toml response --corner tt --out build/signoff/bq2-nat`` and
+the same command for ``wakeup`` (``build/signoff/bq2-wake``). They ran on the
+branch just before commit 9fba4f5, which then changed only the damping
+fault's entry. The column with biquad2's schematic repeats the final CI run
+on 26c1143 from the section above and the README.
+
+================================== ================== ==================
+Figure at tt                        biquad2 schematic  biquad2 extracted
+================================== ================== ==================
+f3db_mid_khz (kHz)                  5.252              5.170
+shape_error_db (dB)                 0.138              0.090
+pair_saturation_margin_mv (mV)      146.9              146.2
+load_saturation_margin_mv (mV)      90.9               90.9
+tail_saturation_margin_mv (mV)      284.4              284.4
+wakeup (us)                         506.5              515.7
+active_power (uW)                   6.297              6.297
+shorts_open_at_vcm (mV)             0.379              0.410
+================================== ================== ==================
+
+The extracted wiring adds 1.12 to 1.21 pF to each node of biquad2, where the
+estimated wire loads held 25 to 30 fF, and mid code is 1.6% lower. The
+``response`` run took 2 min 0 s and the ``wakeup`` run 6 min 2 s, each one
+ngspice thread on a machine shared with other runs.
 
 Symmetry inside the cells
 -------------------------
@@ -460,11 +568,13 @@ drc,lvs`` passes both. ``layout/centroid.py`` puts that quad's centroids
 ``signoff run signoff/biquad1.toml`` reports the fault caught.
 
 ``tests/faults/x1n_trunk_strap.patch`` draws a Metal4 strap under the x1n
-trunk alone, from the bottom transconductor up to the node shorts. The strap
+trunk alone, from the bottom transconductor up to the node shorts, in both
+biquads, since both are drawn by one procedure. The strap
 is on the trunk's own net, so DRC and LVS still pass, but x1n carries
 more wiring than x1p (about 0.25 pF). On a copy with the patch applied and the tails still
 20/20 um, ``signoff sim signoff/biquad1.toml block`` gave cmrr_5khz_block
 72.3 dB at slow, which still meets its row. In the fault check of
 ``signoff run signoff/biquad1.toml`` on the present layout, ``capsym`` read
 0.62% on the patched copy, which fails ``imbalance_block``, and the run
-reports the fault caught.
+reports the fault caught. With the patch carried to the procedure,
+``signoff sim signoff/biquad1.toml capsym`` on a patched copy read 0.6036%.

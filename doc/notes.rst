@@ -342,3 +342,30 @@ fixed current per width the PDK's model asks more source-gate voltage of a
 wider finger above about 25 um (0.323 V at 10 um, 0.364 V at 40 um, 0.436 V
 at 94 um). The halves stay in the design, because the quad needs them, and
 every row stays met. Mid code at tt moved from 5.184 to 5.252 kHz.
+
+Second GDS write in one Magic session
+-------------------------------------
+
+The first build of biquad2 drew both biquads in one Magic session and wrote
+``biquad2.gds`` after ``biquad1.gds``. Biquad2 then failed DRC with 48
+errors of EXTB.c (EXTBlock to pSD) and LVS with 18 rppd in the layout against
+72 in the schematic (``signoff run signoff/biquad2.toml --only drc,lvs,pex``).
+In the second file the four rppd cells that ``gm_1u26`` shares with biquad1
+carried four small pSD shapes each in place of one rectangle over the body,
+while the rppd cells of ``gm_0u96``, written there for the first time, were
+whole. Each biquad is now drawn in a Magic run of its own, and the next run of
+the same command passed DRC and LVS.
+
+Damping fault hidden by the extracted biquad2
+---------------------------------------------
+
+The planted fault on ``gm_0u96`` changed only the schematic generator and was
+built with ``make netlist``. Once the whole filter simulates the extracted
+biquad2, the layout still draws ``gm_0u96`` with its own scale. On a copy
+with that patch, ``signoff sim signoff/natsym.toml response --corner tt``
+gave 5.170 kHz and 0.090 dB of shape error, exactly the figures without the
+fault, so the fault check would have failed. The patch now changes the
+layout's variant table as well, and the fault is built with ``make netlist
+layout``. On a copy with the new patch, ``signoff run signoff/biquad2.toml
+--only drc,lvs`` passed both, and ``response`` at tt gave 3.967 kHz and
+6.95 dB of shape error, which misses ``response_shape``.

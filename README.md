@@ -122,11 +122,11 @@ their absence stops the set-up with a message).
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the leaves, draws biquad1, compiles the sequencer and the model, runs every bench once at the typical corner and prints the results; it ends with an error naming each bench that missed a row |
+| `make typical` | netlists the leaves, draws both biquads, compiles the sequencer and the model, runs every bench once at the typical corner and prints the results; it ends with an error naming each bench that missed a row |
 | `make test` | the same build, then the tests of the project's own measurement, fitting and logic code |
 | `make signoff` | the whole sign-off: every bench at every corner and the mismatch samples |
-| `make layout` | draws biquad1 with Magic into `build/layout/biquad1.gds` |
-| `make plot` | redraws the layout picture `doc/biquad1.png` from that GDS |
+| `make layout` | draws both biquads with Magic into `build/layout/biquad1.gds` and `build/layout/biquad2.gds` |
+| `make plot` | redraws the layout pictures `doc/biquad1.png` and `doc/biquad2.png` from those GDS files |
 | `make model` | compiles the Verilog-A transconductor model with OpenVAF |
 | `make flow_plot` | redraws the picture of the routed sequencer, `doc/natsym_wake.png` |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus |
@@ -153,8 +153,8 @@ the list in `signoff/pending`, which CI prints.
 | `model/` | the Verilog-A transconductor model, the model filter, and the model bench, fit and sweeps |
 | `layout/` | `biquads.tcl`, the Magic script that draws the biquads from the transconductor procedures of `transconductor.tcl`, its GDS post-processing and plot, the capacitance symmetry (`capsym.py`), the common-mode coupling analysis (`couplings.py`, `make couplings`), the kit's rules measured on the GDS (`rules.py`), the centroid of the input pair quads (`centroid.py`) and the cells' shapes without a mirror partner (`mirror_xor.py`) |
 | `benches/` | ngspice testbenches, one per bench of the sign-off, and the readers of their noise shares and inner nets |
-| `signoff/` | the sign-off configurations (the whole filter and biquad1 alone), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole filter, biquad1 alone and biquad2 alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the passive crossings and `crossings.py`, run by `make crossings` |
 | `tools/` | `setup.sh`, which installs what the build and the tests use |
 | `tests/` | the tests of the project's own measurement, fitting and logic code; `tests/faults/` holds the planted faults |
-| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of biquad1, and the crossings and sweeps records |
+| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of the biquads, and the crossings and sweeps records |
