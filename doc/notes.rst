@@ -342,3 +342,113 @@ fixed current per width the PDK's model asks more source-gate voltage of a
 wider finger above about 25 um (0.323 V at 10 um, 0.364 V at 40 um, 0.436 V
 at 94 um). The halves stay in the design, because the quad needs them, and
 every row stays met. Mid code at tt moved from 5.184 to 5.252 kHz.
+
+Fast corner at the last trim code
+---------------------------------
+
+The degeneration ladder is five fixed segments of 53 um and trim segments of
+55.6 um (eight for bit 2, four for bit 1, two for bit 0), every length scaled
+by rscale. On commit f58da66 the ``trim`` bench (biquad1 extracted) puts the
+fast corner and two fast crossings on code 7 with no code beyond it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 4 (kHz)
+     - Best code
+     - At best code (kHz)
+     - Range left (%)
+     - Step beside it (%)
+   * - tt
+     - 5.252
+     - 5
+     - 4.857
+     - 13.3
+     - 8.1
+   * - slow
+     - 4.369
+     - 3
+     - 4.785
+     - 26.6
+     - 9.5
+   * - slow_hot
+     - 4.320
+     - 2
+     - 5.178
+     - 23.2
+     - 10.9
+   * - fast
+     - 6.574
+     - 7
+     - 5.232
+     - 0
+     - 7.3
+   * - fast_hot_low_supply
+     - 6.527
+     - 7
+     - 5.217
+     - 0
+     - 7.1
+   * - ff_wcs
+     - 4.530
+     - 3
+     - 4.972
+     - 28.0
+     - 10.5
+   * - ss_bcs
+     - 6.392
+     - 7
+     - 5.169
+     - 0
+     - 6.8
+
+The corners ran as ``signoff sim signoff/natsym.toml trim --corner X`` and the
+crossings with the arguments that ``crossings/crossings.py`` gives them
+(``--at temp=70`` at slow, ``--at vdd=1.08 --at dvdd=1.08`` at fast, and
+``crossings/passives.toml`` for ff_wcs and ss_bcs).
+
+The reciprocal of the -3 dB frequency is linear in the code within 0.7% at
+every run, as expected of a series ladder beside 2/gm. From that fit, the fast
+corner and its crossings need 28 to 31% more series resistance than code 4 to
+reach 5 kHz, and the slow corner and slow_hot 13 to 14% less. Code 4 cannot
+move much. At tt it gives 5.252 kHz, 0.9% under the limit of function_typical,
+and the noise at mid code rises faster than the resistance. Copies of the
+``noise`` deck at slow and 70 C with the trim pins set to codes 3, 4, 5 and 6
+gave 52.12, 58.43, 64.82 and 72.72 uVrms, about 1.3% of noise for 1% of
+resistance. Lowering the fixed part to place code 4 higher makes every code
+faster and takes fast further from 5 kHz.
+
+A code to spare at fast therefore needs codes 5 and 6 to rise about 25% above
+code 4 in two steps. A binary ladder repeats the same steps in ohms below code
+4, where slow, slow_hot and ff_wcs land at 0.86 to 0.91 of code 4's
+resistance, so there they grow past 12%. The fit found no ladder of three
+binary segments that keeps code 4 within 1%, leaves fast, fast_hot_low_supply
+and ss_bcs a code beyond the best one, and keeps every step beside a best code
+below 14.2%. Two candidates were drawn and run on f58da66, each with the
+generator and the drawn sizes changed together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Ladder
+     - Result
+   * - A, code 4 kept
+     - fixed 5 x 16.86 um, trim 9, 5 and 2 x 69.5 um
+     - fast, fast_hot_low_supply and ss_bcs on code 6 with 7.8, 7.7 and 7.3%
+       left, but steps of 14.7, 14.7 and 14.1% beside them, 14.3% at tt,
+       13.7% at ff_wcs, 12.4% at slow and 12.3% at slow_hot. Code 4 at tt
+       5.251 kHz, noise at slow and 70 C 58.45 uVrms.
+   * - B, steps kept
+     - fixed 5 x 78 um, trim 7, 4 and 2 x 61.5 um (code 4 8% higher)
+     - fast on code 6 with 6.9% left and an 8.2% step, slow on code 1 with
+       an 11.1% step, code 4 at tt 4.848 kHz, but noise at slow and 70 C
+       65.28 uVrms against the noise row's 60. The other crossings were not
+       run.
+
+Neither holds, and the ladder is unchanged. A code to spare at fast needs
+either about 10% less noise at mid code, so that code 4 can take the 8% of
+candidate B, or a finer ladder than three binary bits. Every figure in this
+note comes from the whole filter with biquad1 extracted from its layout and
+biquad2 and the bias block from their schematics.
