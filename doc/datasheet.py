@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes the generated sections of doc/datasheet.rst from a sign-off run of
-signoff/natsym.toml, the biquad1 run beside it, and the model sweeps.
+signoff/natsym.toml, the runs of both biquads beside it, and the model sweeps.
 
 Usage: datasheet.py RUN SWEEPS LABEL
 """
@@ -14,15 +14,18 @@ from pathlib import Path
 
 from readme_results import at_corner, number, values
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import mim_area  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CORNERS = ["tt", "slow", "fast"]
 
 # the view that each bench simulates
-MIXED = "transistors, biquad1 extracted"
+MIXED = "transistors, both biquads extracted"
 VIEWS = {
     "capsym": "biquad1 extracted",
-    "model": "model against transistors, biquad1 extracted",
+    "model": "model against transistors, both biquads extracted",
     "logic": "RTL in Icarus, no corner",
     "flow": "routed sequencer, worst of its own slow and fast corners",
 }
@@ -88,8 +91,9 @@ def rows_table(config, run):
         bench = spec["figure"].split(".")[0]
         entries = by_row.get(spec["name"], [])
         cells = [figure_cell(entries, corner) for corner in CORNERS]
-        if config.endswith("biquad1.toml"):
-            view = "biquad1 layout" if bench in ("rules", "centroid") else "biquad1 extracted"
+        block = Path(config).stem
+        if block in ("biquad1", "biquad2"):
+            view = f"{block} layout" if bench in ("rules", "centroid") else f"{block} extracted"
         else:
             view = VIEWS.get(bench, MIXED)
         condition = spec["about"]
@@ -154,18 +158,20 @@ def commit_of(folder):
 
 
 def results_section(run, label):
-    block = run.parent / "biquad1"
-    if not (block / "spec" / "values.csv").exists():
-        raise SystemExit(f"no {block}: run signoff/biquad1.toml beside signoff/natsym.toml")
+    blocks = {name: run.parent / name for name in ("biquad1", "biquad2")}
+    for name, block in blocks.items():
+        if not (block / "spec" / "values.csv").exists():
+            raise SystemExit(f"no {block}: run signoff/{name}.toml beside signoff/natsym.toml")
     lines = [f"From ``{label}`` on commit {commit_of(run)}. The View column gives what was "
-             "simulated. \"Transistors, biquad1 extracted\" is the whole filter with biquad1 "
-             "as extracted from its layout (capacitance only) beside the schematics of "
-             "biquad2 and the bias block; the sign-off's Status column calls that view "
+             "simulated. \"Transistors, both biquads extracted\" is the whole filter with both "
+             "biquads as extracted from their layouts (capacitance only) beside the schematic of "
+             "the bias block; the sign-off's Status column calls that view "
              "\"on the schematic\", because part of it is a schematic. Rows with fewer "
              "corners are taken where the specification takes them.", ""]
     lines += rows_table("signoff/natsym.toml", run)
-    lines += ["", "Biquad1 alone (``signoff/biquad1.toml``), from the same CI run:", ""]
-    lines += rows_table("signoff/biquad1.toml", block)
+    for name, block in blocks.items():
+        lines += ["", f"{name.capitalize()} alone (``signoff/{name}.toml``), from the same CI run:", ""]
+        lines += rows_table(f"signoff/{name}.toml", block)
     lines += ["", "Trim, from the ``trim`` bench of the same run:", ""]
     lines += trim_table(run)
     lines += ["", "Wake-up timing, from the ``wakeup`` bench of the same run:", ""]
@@ -206,6 +212,19 @@ def model_section(run, label):
              "come from that cell alone at mid code on its schematic, biased by the bias block, and "
              "its offset sigma from 30 fixed-seed mismatch samples of the cell. Noise is input-referred.", ""]
     return lines + list_table(["Model parameter", "tt", "slow", "fast"], rows, [40, 12, 12, 12])
+
+
+def mim_section(run, label):
+    # the GDS files that the run's checkout drew
+    checkout = run.parents[2]
+    cells = [mim_area.mim_area_um2(checkout / "build" / "layout" / f"{name}.gds") for name in ("biquad1", "biquad2")]
+    total = sum(area for _, area in cells)
+    rows = [[name, f"{area:,.0f}", f"{100 * area / mim_area.MIM_GR_UM2:.0f}%"] for name, area in cells]
+    rows.append(["natsym (both biquads)", f"{total:,.0f}", f"{100 * total / mim_area.MIM_GR_UM2:.0f}%"])
+    lines = [f"MIM area of the GDS that ``{label}`` drew on commit {commit_of(run)}, measured by "
+             "``layout/mim_area.py``, against the PDK's recommended total per chip (MIM.gR, "
+             f"{mim_area.MIM_GR_UM2:,.0f} um2).", ""]
+    return lines + list_table(["Cell", "MIM (um2)", "of MIM.gR"], rows)
 
 
 def sweeps_section(sweeps):
@@ -250,6 +269,7 @@ def main(argv):
     text = replace(text, "results", results_section(run, label))
     text = replace(text, "model", model_section(run, label))
     text = replace(text, "sweeps", sweeps_section(sweeps))
+    text = replace(text, "mim", mim_section(run, label))
     DATASHEET.write_text(text)
     return 0
 

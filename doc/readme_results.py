@@ -45,8 +45,8 @@ def main(argv):
         rows.setdefault(entry["row"], []).append(entry)
     lines = [BEGIN, "",
              f"From `{label}` on commit {commit}. The whole filter's benches simulate "
-             "biquad1 as extracted from its layout (capacitance only) beside the schematics "
-             "of biquad2 and the bias block. signoff labels a figure \"on the schematic\" "
+             "both biquads as extracted from their layouts (capacitance only) beside the schematic "
+             "of the bias block. signoff labels a figure \"on the schematic\" "
              "whenever any block of its run comes from a schematic, so every row of the whole "
              "filter carries that label and the Source column repeats it. The command benches "
              "that simulate no schematic are labelled \"configured\": capsym (the extracted biquad1), "
@@ -67,14 +67,15 @@ def main(argv):
             else:
                 cells.append("")
         lines.append(f"| {row} | " + " | ".join(cells) + f" | {entries[0]['unit']} | {entries[0]['netlist']} |")
-    # biquad1's own configuration runs beside the whole filter's in CI, so its
-    # table must be there: a README without it would drop its rows unseen
-    block = run.parent / "biquad1" / "spec" / "table.md"
-    if not block.exists():
-        raise SystemExit(f"no {block}: run signoff/biquad1.toml beside signoff/natsym.toml")
-    lines += ["", "Biquad1 alone (`signoff/biquad1.toml`), every figure from its layout: the extracted "
-              "netlist, or the GDS itself for the rules and centroid benches:", "",
-              block.read_text().strip()]
+    # each biquad's own configuration runs beside the whole filter's in CI, so
+    # its table must be there: a README without it would drop its rows unseen
+    for name in ("biquad1", "biquad2"):
+        block = run.parent / name / "spec" / "table.md"
+        if not block.exists():
+            raise SystemExit(f"no {block}: run signoff/{name}.toml beside signoff/natsym.toml")
+        lines += ["", f"{name.capitalize()} alone (`signoff/{name}.toml`), every figure from its layout: the "
+                  "extracted netlist, or the GDS itself for the rules and centroid benches:", "",
+                  block.read_text().strip()]
     lines += ["", END]
 
     readme = ROOT / "README.md"

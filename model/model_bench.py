@@ -20,8 +20,17 @@ import capsym  # noqa: E402
 import model_fit  # noqa: E402
 
 VARIANTS = ("1u26", "2u33", "0u96")
-MODEL_NETS = ("inp", "inn", "x1p", "x1n", "x2p", "x2n")
-COUPLINGS = [(first, second) for k, first in enumerate(MODEL_NETS) for second in MODEL_NETS[k + 1:]]
+
+# each extracted biquad's signal nets and their names in the model; a
+# biquad's inputs are the nodes that drive it
+BLOCK_NETS = {
+    "biquad1": {"inp": "inp", "inn": "inn", "x1p": "x1p", "x1n": "x1n", "outp": "x2p", "outn": "x2n"},
+    "biquad2": {"inp": "x2p", "inn": "x2n", "x1p": "x3p", "x1n": "x3n", "outp": "x4p", "outn": "x4n"},
+}
+BLOCK_PREFIX = {"biquad1": "cc1", "biquad2": "cc2"}
+COUPLINGS = {block: [(first, second) for k, first in enumerate(list(nets.values()))
+                     for second in list(nets.values())[k + 1:]]
+             for block, nets in BLOCK_NETS.items()}
 OSDI = ROOT / "build" / "model" / "gm_model.osdi"
 MODEL_NETLIST = ROOT / "model" / "natsym_model.spice"
 VCM = 0.38
@@ -189,14 +198,14 @@ wrdata {output} gain_db
 
 def harness(model):
     """benches/dut.inc with its includes made absolute. The transistor filter
-    drops biquad1's SPICE, because the netlist holds the extracted biquad1, and
-    the model drops every include, because the model file replaces them."""
+    drops the biquads' SPICE, because the netlist holds both extracted biquads,
+    and the model drops every include, because the model file replaces them."""
     lines = []
     for line in (ROOT / "benches" / "dut.inc").read_text().splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
             name = match.group(1).strip("'\"")
-            if model or name.endswith("biquad1.spice"):
+            if model or Path(name).stem in BLOCK_NETS:
                 continue
             line = f".include {ROOT / name}"
         lines.append(line)
@@ -207,7 +216,7 @@ def harness(model):
 
 
 def transistor_deck(environment):
-    return (f"* natsym at mid code, extracted biquad1, transistors\n"
+    return (f"* natsym at mid code, both biquads extracted, transistors\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
             + harness(model=False) + ".option method=gear reltol=1e-4\n"
             + FILTER_CONTROL.format(preamble="", output="response.txt"))
@@ -333,107 +342,52 @@ def sample_offsets(log):
     return offsets
 
 
-# biquad1's signal nets and their names in the model
-BIQUAD1_NETS = {"inp": "inp", "inn": "inn", "x1p": "x1p", "x1n": "x1n", "outp": "x2p", "outn": "x2n"}
-
-
-def biquad1_nodes(netlist_path, cap_corner):
-    """The integrating nodes of the extracted biquad1: MIM per node at the MIM
+def block_nodes(netlist_path, block, cap_corner):
+    """The integrating nodes of an extracted biquad: MIM per node at the MIM
     corner, wiring to every other net as capacitance to ground, and wiring
     between two signal nets as a coupling capacitor, because the differential
-    signal sees such a capacitor across twice its voltage."""
-    netlist = capsym.read_netlist(netlist_path, "biquad1")
-    signals = list(BIQUAD1_NETS)
+    signal sees such a capacitor across twice its voltage. The wiring of the
+    biquad's inputs to ground is returned apart, since it loads the node that
+    drives them."""
+    names = BLOCK_NETS[block]
+    netlist = capsym.read_netlist(netlist_path, block)
+    signals = list(names)
     present = {capsym.net_of(net, signals) for net in netlist.nets}
     missing = [net for net in signals if net not in present]
     if missing:
-        raise BenchError(f"{netlist_path}: no net {', '.join(missing)} in biquad1")
+        raise BenchError(f"{netlist_path}: no net {', '.join(missing)} in {block}")
 
-    nodes = {BIQUAD1_NETS[net]: {"mim": 0.0, "wire": 0.0, "units": 0, "source": "extracted biquad1"}
+    nodes = {names[net]: {"mim": 0.0, "wire": 0.0, "units": 0, "source": f"extracted {block}"}
              for net in ("x1p", "x1n", "outp", "outn")}
+    inputs = {names[net]: 0.0 for net in ("inp", "inn")}
     couplings = {}
+    order = list(names.values())
     for first, second, width, length, count in netlist.mims:
         ends = {capsym.net_of(first, signals), capsym.net_of(second, signals)}
         for net in ends & set(signals):
-            if ends - {net} != {"vss"} or BIQUAD1_NETS[net] not in nodes:
+            if ends - {net} != {"vss"} or names[net] not in nodes:
                 raise BenchError(f"{netlist_path}: cap_cmim from {first} to {second}")
-            nodes[BIQUAD1_NETS[net]]["mim"] += count * capsym.mim_farads(width, length, cap_corner)
-            nodes[BIQUAD1_NETS[net]]["units"] += count
+            nodes[names[net]]["mim"] += count * capsym.mim_farads(width, length, cap_corner)
+            nodes[names[net]]["units"] += count
     for first, second, farads in netlist.capacitors:
         first, second = capsym.net_of(first, signals), capsym.net_of(second, signals)
         if first == second:
             continue
         if first in signals and second in signals:
-            pair = tuple(sorted((BIQUAD1_NETS[first], BIQUAD1_NETS[second]), key=MODEL_NETS.index))
+            pair = tuple(sorted((names[first], names[second]), key=order.index))
             couplings[pair] = couplings.get(pair, 0.0) + farads
             continue
         for net in {first, second} & set(signals):
-            if BIQUAD1_NETS[net] in nodes:
-                nodes[BIQUAD1_NETS[net]]["wire"] += farads
+            if names[net] in nodes:
+                nodes[names[net]]["wire"] += farads
+            else:
+                inputs[names[net]] += farads
     for node, figures in nodes.items():
         if figures["units"] == 0:
-            raise BenchError(f"{netlist_path}: biquad1 node {node} has no cap_cmim")
+            raise BenchError(f"{netlist_path}: {block} node {node} has no cap_cmim")
         if not 0 <= figures["wire"] < figures["mim"]:
             raise BenchError(f"{netlist_path}: implausible wiring of {figures['wire']:g} F on node {node}")
-    return nodes, couplings
-
-
-def biquad2_nodes(biquad2_path, netlist_path, cap_corner):
-    """The integrating nodes of biquad2 from its hand-written SPICE: the
-    integrator_cap arrays and the estimated wire loads on each node."""
-    array = capsym.read_netlist(netlist_path, "integrator_cap")
-    array_farads = sum(count * capsym.mim_farads(width, length, cap_corner)
-                       for first, second, width, length, count in array.mims if {first, second} == {"node", "vss"})
-    array_units = sum(count for first, second, *_, count in array.mims if {first, second} == {"node", "vss"})
-    if array_units == 0:
-        raise BenchError(f"{netlist_path}: integrator_cap holds no cap_cmim")
-
-    halves = {"x3p": "x1p", "x3n": "x1n", "x4p": "outp", "x4n": "outn"}
-    nodes = {node: {"mim": 0.0, "wire": 0.0, "units": 0, "source": "biquad2 schematic"} for node in halves}
-    by_net = {net: nodes[node] for node, net in halves.items()}
-
-    # the input cell's wiring loads biquad1's output node
-    inputs = {"x2p": {"mim": 0.0, "wire": 0.0, "units": 0}, "x2n": {"mim": 0.0, "wire": 0.0, "units": 0}}
-    by_net.update({"inp": inputs["x2p"], "inn": inputs["x2n"]})
-    inside = found = False
-    for number, text in capsym.logical_lines(biquad2_path):
-        where = f"{biquad2_path}:{number}"
-        tokens = text.split()
-        if tokens[0] == ".subckt":
-            inside = tokens[1] == "biquad2"
-            found = found or inside
-            continue
-        if tokens[0] == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if tokens[0][0] != "x":
-            raise BenchError(f"{where}: unexpected element '{tokens[0]}' in biquad2")
-        positional, parameters = capsym.split_parameters(tokens[1:], where)
-        nets, subcircuit = positional[:-1], positional[-1]
-        if subcircuit == "integrator_cap":
-            if nets[0] not in by_net:
-                raise BenchError(f"{where}: integrator_cap on {nets[0]}")
-            by_net[nets[0]]["mim"] += array_farads
-            by_net[nets[0]]["units"] += array_units
-        elif subcircuit == "cparasitic":
-            if "c" not in parameters:
-                raise BenchError(f"{where}: cparasitic without c")
-            if nets[0] in by_net:
-                by_net[nets[0]]["wire"] += capsym.value_of(parameters["c"], where)
-            elif "." not in nets[0]:
-                raise BenchError(f"{where}: wire load on {nets[0]}, which is no integrating node")
-        elif subcircuit not in {f"gm_{variant}" for variant in VARIANTS} | {"node_short"}:
-            raise BenchError(f"{where}: unexpected subcircuit {subcircuit} in biquad2")
-    if not found:
-        raise BenchError(f"{biquad2_path}: no subcircuit biquad2")
-    for node, figures in nodes.items():
-        if figures["units"] == 0:
-            raise BenchError(f"{biquad2_path}: node {node} has no integrator_cap")
-    if any(figures["units"] for figures in inputs.values()):
-        raise BenchError(f"{biquad2_path}: integrator_cap on biquad2's input")
-    return nodes, {node: figures["wire"] for node, figures in inputs.items()}
+    return nodes, couplings, inputs
 
 
 def write_parameters_spice(path, cells, nodes, couplings):
@@ -447,8 +401,10 @@ def write_parameters_spice(path, cells, nodes, couplings):
                      f"white={values['white']:.6e} flicker={values['flicker']:.6e}")
     for node, figures in nodes.items():
         lines.append(f".param c_{node}={figures['mim'] + figures['wire']:.6e}")
-    for first, second in COUPLINGS:
-        lines.append(f".param cc_{first}_{second}={couplings.get((first, second), 0.0):.6e}")
+    for block, pairs in COUPLINGS.items():
+        for first, second in pairs:
+            farads = couplings.get((block, first, second), 0.0)
+            lines.append(f".param {BLOCK_PREFIX[block]}_{first}_{second}={farads:.6e}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -456,7 +412,10 @@ def parameters_spice_from_json(data, path):
     cells = {variant: {name: (entry["value"], entry["unit"]) for name, entry in data["cells"][f"gm_{variant}"].items()}
              for variant in VARIANTS}
     nodes = {node: {"mim": entry["mim"]["value"], "wire": entry["wire"]["value"]} for node, entry in data["nodes"].items()}
-    couplings = {tuple(pair.split("-")): entry["value"] for pair, entry in data["couplings"].items()}
+    couplings = {}
+    for key, entry in data["couplings"].items():
+        block, pair = key.split(":")
+        couplings[(block, *pair.split("-"))] = entry["value"]
     write_parameters_spice(path, cells, nodes, couplings)
 
 
@@ -517,11 +476,15 @@ def main():
         cells[variant]["voffset_sigma"] = (statistics["sigma"], "V")
         cells[variant]["voffset_samples"] = (statistics["count"], "")
 
-    nodes, couplings = biquad1_nodes(env["netlist"], env["cap"])
-    second, input_wires = biquad2_nodes(ROOT / "spice" / "biquad2.spice", env["netlist"], env["cap"])
-    nodes.update(second)
-    for node, farads in input_wires.items():
-        nodes[node]["wire"] += farads
+    # biquad1's inputs are driven by the source, biquad2's by biquad1's output node
+    nodes, couplings = {}, {}
+    for block in BLOCK_NETS:
+        block_figures, block_couplings, inputs = block_nodes(env["netlist"], block, env["cap"])
+        nodes.update(block_figures)
+        couplings.update({(block, *pair): farads for pair, farads in block_couplings.items()})
+        if block != "biquad1":
+            for node, farads in inputs.items():
+                nodes[node]["wire"] += farads
 
     # model filter against the transistor filter
     parameters_file = folder / "model_parameters.spice"
@@ -544,8 +507,8 @@ def main():
                              "wire": {"value": figures["wire"], "unit": "F"},
                              "mim_units": {"value": figures["units"], "unit": ""},
                              "source": figures["source"]} for node, figures in nodes.items()},
-            "couplings": {f"{first}-{second}": {"value": farads, "unit": "F"}
-                          for (first, second), farads in couplings.items()},
+            "couplings": {f"{block}:{first}-{second}": {"value": farads, "unit": "F"}
+                          for (block, first, second), farads in couplings.items()},
             "offset_samples": {f"gm_{variant}": {"value": offsets[variant], "unit": "V"} for variant in VARIANTS},
             "model_response": "model_response.csv: differential gain from the source to outp-outn in dB, not normalised",
             "f3db": {"model": {"value": f3db_model, "unit": "Hz"}, "transistor": {"value": f3db_transistor, "unit": "Hz"}}}
@@ -578,8 +541,8 @@ def main():
         print(f"noise_flicker_1hz_{variant}_nv = {math.sqrt(values['flicker']) * 1e9:.4g}")
     for node, figures in nodes.items():
         print(f"c_{node}_pf = {(figures['mim'] + figures['wire']) * 1e12:.6g}")
-    for (first, second), farads in sorted(couplings.items()):
-        print(f"cc_{first}_{second}_ff = {farads * 1e15:.4g}")
+    for (block, first, second), farads in sorted(couplings.items()):
+        print(f"{BLOCK_PREFIX[block]}_{first}_{second}_ff = {farads * 1e15:.4g}")
     return 0
 
 

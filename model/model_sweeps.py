@@ -35,7 +35,7 @@ FREQUENCY_HZ = 1000.0
 SETTLE_PERIODS = 5
 RECORD_PERIODS = 5
 STEP_S = 1e-6
-# transistor filter (extracted biquad1) at typical only: each point is a
+# transistor filter (both biquads extracted) at typical only: each point is a
 # transient of several minutes
 TRANSISTOR_CORNER = "tt"
 TRANSISTOR_AMPLITUDES_MVPP = (80, 160, 320)
@@ -131,7 +131,7 @@ def transistor_thd_point(corner, amplitude_mvpp):
     for path in environment.values():
         if not path.is_file():
             raise BenchError(f"no {path}: the model bench did not run at {corner}")
-    deck = (f"* natsym at mid code, extracted biquad1, {amplitude_mvpp:g} mVpp at 1 kHz\n"
+    deck = (f"* natsym at mid code, both biquads extracted, {amplitude_mvpp:g} mVpp at 1 kHz\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
             + model_bench.harness(model=False) + thd_control(amplitude_mvpp, TRANSISTOR_OPTIONS))
     return run_thd(OUT / corner / "thd_transistor" / f"{amplitude_mvpp:g}mvpp", deck)
@@ -228,7 +228,7 @@ def write_doc(results, failures, commit):
     if checked:
         lines += [
             "",
-            f"The same record on the transistor filter, with the extracted biquad1, checks the model's "
+            f"The same record on the transistor filter, with both biquads extracted, checks the model's "
             f"large-signal law at {', '.join(corner for corner, _ in checked)}:",
             "",
             ".. list-table::",

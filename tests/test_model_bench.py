@@ -14,7 +14,6 @@ import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-BIQUAD2 = CASES / "model_biquad2.spice"
 
 # one 20 um unit at typical: 1.5 fF/um^2 of area and 0.04 fF/um of perimeter
 UNIT = 600e-15 + 3.2e-15
@@ -32,44 +31,29 @@ HEADER = """\
 """
 
 
-def test_biquad2_nodes_known():
-    nodes, inputs = model_bench.biquad2_nodes(BIQUAD2, BIQUAD2, "typ")
-    assert nodes["x3p"]["mim"] == pytest.approx(2 * UNIT, rel=1e-9)
-    assert nodes["x3p"]["units"] == 2
-    assert nodes["x3p"]["wire"] == pytest.approx(15e-15, rel=1e-9)
-    assert nodes["x3n"]["wire"] == pytest.approx(20e-15, rel=1e-9)
-    assert nodes["x4p"]["wire"] == 0
-    assert nodes["x4n"]["wire"] == pytest.approx(1e-12, rel=1e-9)
-    assert inputs == pytest.approx({"x2p": 5e-15, "x2n": 0.0})
-
-
-def test_biquad2_nodes_follow_the_mim_corner():
-    typical, _ = model_bench.biquad2_nodes(BIQUAD2, BIQUAD2, "typ")
-    high, _ = model_bench.biquad2_nodes(BIQUAD2, BIQUAD2, "wcs")
-    assert high["x4p"]["mim"] == pytest.approx(2 * (660e-15 + 3.2e-15), rel=1e-9)
-    assert high["x4p"]["mim"] > typical["x4p"]["mim"]
-
-
-@pytest.mark.parametrize("edit", [
-    ("xc2n outn vss integrator_cap\n", ""),
-    ("xw_d outn vss cparasitic c=1p", "xw_d vbp_unit vss cparasitic c=1p"),
-    ("xw_d outn vss cparasitic c=1p", "xw_d outn vss cparasitic"),
-    ("xw_d outn vss cparasitic c=1p", "xw_d outn vss cparasitic c=1q"),
-    ("xw_d outn vss cparasitic c=1p", "rw_d outn vss 1k"),
-    ("xw_d outn vss cparasitic c=1p", "xw_d outn vss other_cap c=1p"),
-    (".subckt biquad2", ".subckt biquad3"),
-])
-def test_biquad2_nodes_garbled_fails(tmp_path, edit):
-    text = BIQUAD2.read_text()
-    assert edit[0] in text
+def test_biquad2_nodes_from_the_known_netlist(tmp_path):
     path = tmp_path / "biquad2.spice"
-    path.write_text(text.replace(edit[0], edit[1]))
+    path.write_text((CASES / "capsym_known.spice").read_text().replace(".subckt biquad1", ".subckt biquad2"))
+    nodes, couplings, inputs = model_bench.block_nodes(path, "biquad2", "typ")
+    unit = 1.24416e-12 + 4.608e-15
+    assert set(nodes) == {"x3p", "x3n", "x4p", "x4n"}
+    assert nodes["x3p"]["mim"] == pytest.approx(2 * unit, rel=1e-9)
+    assert nodes["x3p"]["wire"] == pytest.approx(13e-15, rel=1e-9)
+    assert nodes["x4p"]["wire"] == pytest.approx(1.2e-15, rel=1e-9)
+    assert nodes["x3p"]["source"] == "extracted biquad2"
+    assert couplings == pytest.approx({("x3p", "x3n"): 5e-15, ("x3p", "x4p"): -0.5e-15, ("x3n", "x4n"): -0.5e-15})
+    # the input's wiring to ground loads the node that drives it
+    assert inputs == pytest.approx({"x2p": 0.0, "x2n": 0.05e-15})
+
+
+def test_biquad2_netlist_is_not_biquad1():
     with pytest.raises((BenchError, capsym.NetlistError)):
-        model_bench.biquad2_nodes(path, path, "typ")
+        model_bench.block_nodes(CASES / "capsym_known.spice", "biquad2", "typ")
 
 
 def test_biquad1_nodes_from_the_known_netlist():
-    nodes, couplings = model_bench.biquad1_nodes(CASES / "capsym_known.spice", "typ")
+    nodes, couplings, inputs = model_bench.block_nodes(CASES / "capsym_known.spice", "biquad1", "typ")
+    assert inputs == pytest.approx({"inp": 0.0, "inn": 0.05e-15})
     unit = 1.24416e-12 + 4.608e-15
     assert nodes["x1p"]["mim"] == pytest.approx(2 * unit, rel=1e-9)
     assert nodes["x2n"]["units"] == 2
@@ -83,7 +67,7 @@ def test_biquad1_nodes_from_the_known_netlist():
 def test_biquad1_coupling_in_both_orders(tmp_path, order):
     path = tmp_path / "biquad1.spice"
     path.write_text((CASES / "capsym_known.spice").read_text().replace("Cw2 x1p x1n 5e-15", order))
-    _, couplings = model_bench.biquad1_nodes(path, "wcs")
+    _, couplings, _ = model_bench.block_nodes(path, "biquad1", "wcs")
     assert couplings[("x1p", "x1n")] == pytest.approx(5e-15)
 
 
@@ -97,7 +81,7 @@ def test_biquad1_nodes_garbled_fails(tmp_path, edit):
     path = tmp_path / "biquad1.spice"
     path.write_text(text.replace(*edit))
     with pytest.raises((BenchError, capsym.NetlistError)):
-        model_bench.biquad1_nodes(path, "typ")
+        model_bench.block_nodes(path, "biquad1", "typ")
 
 
 def test_mismatch_header():
@@ -120,7 +104,8 @@ def test_harness_of_each_filter():
     transistor = model_bench.harness(model=False)
     model = model_bench.harness(model=True)
     assert "biquad1.spice" not in transistor
-    assert f".include {ROOT / 'spice' / 'biquad2.spice'}" in transistor
+    assert "biquad2.spice" not in transistor
+    assert f".include {ROOT / 'spice' / 'natsym.spice'}" in transistor
     assert ".include" not in model.replace(f".include {ROOT / 'benches' / 'static_logic.inc'}", "")
     assert "cloadp outp 0 0.5p" in model
 
@@ -174,14 +159,16 @@ def test_parameters_spice_from_json(tmp_path):
     data = {"cells": {f"gm_{variant}": cell for variant in model_bench.VARIANTS},
             "nodes": {node: {"mim": {"value": 40e-12}, "wire": {"value": 1e-12}}
                       for node in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n")},
-            "couplings": {"x1p-x1n": {"value": 2e-13}}}
+            "couplings": {"biquad1:x1p-x1n": {"value": 2e-13}, "biquad2:x3p-x4n": {"value": 1e-15}}}
     path = tmp_path / "model_parameters.spice"
     model_bench.parameters_spice_from_json(data, path)
     text = path.read_text()
     assert ".model gm_0u96_model gm_model gm=1.400000e-06 gout=8.000000e-09" in text
     assert ".param c_x4n=4.100000e-11" in text
-    assert ".param cc_x1p_x1n=2.000000e-13" in text
-    assert ".param cc_x2p_x2n=0.000000e+00" in text
+    assert ".param cc1_x1p_x1n=2.000000e-13" in text
+    assert ".param cc1_x2p_x2n=0.000000e+00" in text
+    assert ".param cc2_x3p_x4n=1.000000e-15" in text
+    assert ".param cc2_x2p_x2n=0.000000e+00" in text
     del data["cells"]["gm_2u33"]["vlin"]
     with pytest.raises(KeyError):
         model_bench.parameters_spice_from_json(data, path)
