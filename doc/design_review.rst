@@ -330,3 +330,35 @@ run named here is a bench of ``signoff/biquad1.toml``.
        crossing each for the gates and the drains, which swap layers at
        their second crossing.
      - ``capsym`` (``inner_pair_block``).
+
+Drawn cells and the MIM rule
+----------------------------
+
+The plan for drawing biquad2 was read against the PDK's recommended rules,
+which the sign-off runs without waivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.4
+     - MIM.gR recommends at most 174,800 um2 of MIM per chip. Each drawn
+       biquad holds 110,352 um2 (63%) and passes, but one cell holding both
+       would hold 220,703 um2 (126%) and fail DRC, and the filter's 320 pF
+       alone need about 213,000 um2, so no layout of the macro as one cell
+       can pass.
+     - serious
+     - Biquad1 and biquad2 are drawn as separate cells, each with its own
+       configuration of kind analog and its own block row, and ``natsym``
+       stays hand-written SPICE over their extracted netlists. The bias
+       block stays a schematic. The datasheet states each cell's MIM area
+       and the macro's against MIM.gR, and lists the macro's excess as an
+       open item for the chip.
+     - DRC of each drawn cell (``signoff/biquad1.toml``,
+       ``signoff/biquad2.toml``) and the datasheet's MIM table, measured on
+       the GDS of the named run by ``layout/mim_area.py``.
