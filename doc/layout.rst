@@ -585,3 +585,8 @@ more wiring than x1p (about 0.25 pF). On a copy with the patch applied and the t
 0.62% on the patched copy, which fails ``imbalance_block``, and the run
 reports the fault caught. With the patch carried to the procedure,
 ``signoff sim signoff/biquad1.toml capsym`` on a patched copy read 0.6036%.
+``signoff/biquad2.toml`` plants the same patch. In its fault check
+(``signoff run signoff/biquad2.toml`` on a96b498) ``capsym`` read 0.6636% on
+x3 of the patched biquad2, which fails its ``imbalance_block``, and the run
+reports the fault caught. The quad fault is planted in biquad1 only, since
+both biquads draw their quads with the same procedure.
