@@ -479,3 +479,9 @@ either about 10% less noise at mid code, so that code 4 can take the 8% of
 candidate B, or a finer ladder than three binary bits. Every figure in this
 note comes from the whole filter with biquad1 extracted from its layout and
 biquad2 and the bias block from their schematics.
+
+With both biquads extracted (``make crossings`` on a00dbd8) mid code is about
+1.6% lower and the picture is the same: fast_hot_low_supply and ss_bcs stay
+on code 7 at 5.133 and 5.085 kHz with no code beyond it, slow_hot uses code 2
+at 5.105 kHz, and the noise at slow and 70 C reads 58.82 uVrms. The corners'
+own figures are in the README's results.

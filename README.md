@@ -122,7 +122,7 @@ their absence stops the set-up with a message).
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the leaves, draws both biquads, compiles the sequencer and the model, then runs every bench once at the typical corner, side by side on `CORES` cores (every core unless set), and prints each bench's table as it ends; it ends with an error naming each bench that missed a row. With `CORES=4` it took 9 min 30 s from a build folder without netlists, layout or model (one run on commit 8f2ddb1, while other jobs kept 1 to 4 of the machine's other 4 cores busy), and the mismatch bench's 30 samples on 2 cores were 7 min 53 s of it |
+| `make typical` | netlists the leaves, draws both biquads, compiles the sequencer and the model, then runs every bench once at the typical corner, side by side on `CORES` cores (every core unless set), and prints each bench's table as it ends; it ends with an error naming each bench that missed a row. On a fresh clone of commit a00dbd8, with both biquads extracted and nothing else running on the machine's 8 cores, it took 10 min 7 s, of which the benches took 9 min 57 s. The longest was the start-up bench, at 8 min 59 s, and the mismatch bench's 30 samples on 4 cores took 7 min 13 s |
 | `make test` | the same build, then the tests of the project's own measurement, fitting and logic code |
 | `make signoff` | the whole sign-off: every bench at every corner and the mismatch samples |
 | `make layout` | draws both biquads with Magic into `build/layout/biquad1.gds` and `build/layout/biquad2.gds` |
