@@ -131,7 +131,7 @@ their absence stops the set-up with a message).
 | `make flow_plot` | redraws the picture of the routed sequencer, `doc/natsym_wake.png` |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
-| `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` |
+| `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8) |
 | `make sweeps` | the model bench at each corner, then THD against amplitude and the offset distribution on the model, and three THD points on the transistor filter; writes `build/sweeps/` and `doc/sweeps.rst` (not in CI) |
 | `make couplings` | ranks biquad1's asymmetric couplings by the differential current that the common-mode voltage across them injects at 5 kHz, from the block bench at tt on the extracted layout (not in CI) |
 | `make datasheet RUN=... LABEL=...` | writes the README's results, the tables of `doc/datasheet.rst` and its plots from one sign-off run and the sweeps |
@@ -139,7 +139,9 @@ their absence stops the set-up with a message).
 The sign-off uses `signoff`, a tool that the project needs and does not
 contain (`signoff help` describes it). Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the list in `signoff/pending`, which CI prints.
+the list in `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it
+uses, runs `make test`, then `signoff/biquad1.toml` and `signoff/biquad2.toml`
+side by side and `signoff/natsym.toml` after them.
 
 ## Layout of the repository
 
