@@ -189,8 +189,9 @@ Results
 -------
 
 ``signoff run signoff/biquad1.toml`` in the final ``bash .ci/run`` on a fresh
-clone of commit 26c1143 finds no DRC error in the PDK's KLayout
-deck, LVS matched, every row met and both planted faults caught. Every figure
+clone of commit 65aa72e finds no DRC error in the PDK's KLayout
+deck, LVS matched, every row met and both planted faults caught. Its figures
+equal those of the CI run on 26c1143, before biquad2 was drawn. Every figure
 in this section comes from the extracted layout, except those of the rules
 and centroid benches, which are measured on the GDS.
 
@@ -274,7 +275,9 @@ procedure: every layer XORs empty against the GDS built before, and the top
 cell's labels are identical.
 
 ``signoff run signoff/biquad2.toml --out build/signoff/bq2-run`` on commit
-9fba4f5 finds no DRC error, LVS matched and every row met (SIGNOFF PASS). The
+9fba4f5 finds no DRC error, LVS matched and every row met (SIGNOFF PASS), and
+the final ``bash .ci/run`` on a fresh clone of 65aa72e gives the same
+figures, with the planted strap fault caught. The
 figures below come from the extracted layout, except those of the rules and
 centroid benches, which are measured on the GDS.
 
@@ -334,14 +337,14 @@ load_saturation_margin_mv (mV)    90.9       103.1      54.6
 tail_saturation_margin_mv (mV)    284.4      115.4      447.2
 ================================ ========== ========== ==========
 
-These come from the ``response`` bench of the final ``bash .ci/run`` on a
-fresh clone of commit 26c1143, which the README's results name. Before the
+These come from the ``response`` bench of the CI run on a fresh clone of
+commit 26c1143, the last with biquad2's schematic. Before the
 quad, on the landed layout, the same bench gave 5.184, 4.325 and 6.489 kHz at
 mid code and pair margins of 198.3, 257.8 and 131.1 mV. The pair halves need
 about 51 mV less source-gate voltage than the single 47 um devices in the
 PDK's model, which moves the margins between the pairs and the tails (see the
-design notes). The whole filter's other rows, with the extracted biquad1, are
-in the README's results table, from the same run.
+design notes). The whole filter's rows with both biquads extracted are in
+the next section and in the README's results table.
 
 The split of the pair into halves can move the rows below. They come from
 ``signoff sim signoff/natsym.toml mismatch`` and ``noise`` at tt, once on
@@ -372,30 +375,47 @@ Whole filter with both biquads extracted
 
 With biquad2's layout in ``signoff/natsym.toml``, every bench of the whole
 filter simulates both extracted biquads, and only the bias block stays
-schematic. Two benches have been run so far, at tt only, with ``signoff sim
-signoff/natsym.toml response --corner tt --out build/signoff/bq2-nat`` and
-the same command for ``wakeup`` (``build/signoff/bq2-wake``). They ran on the
-branch just before commit 9fba4f5, which then changed only the damping
-fault's entry. The column with biquad2's schematic repeats the final CI run
-on 26c1143 from the section above and the README.
+schematic. The figures below come from ``signoff run signoff/natsym.toml`` in
+the final ``bash .ci/run`` on a fresh clone of commit 65aa72e, which the
+README's results name, beside the CI run on 26c1143 with biquad2's schematic.
 
-================================== ================== ==================
-Figure at tt                        biquad2 schematic  biquad2 extracted
-================================== ================== ==================
-f3db_mid_khz (kHz)                  5.252              5.170
-shape_error_db (dB)                 0.138              0.090
-pair_saturation_margin_mv (mV)      146.9              146.2
-load_saturation_margin_mv (mV)      90.9               90.9
-tail_saturation_margin_mv (mV)      284.4              284.4
-wakeup (us)                         506.5              515.7
-active_power (uW)                   6.297              6.297
-shorts_open_at_vcm (mV)             0.379              0.410
-================================== ================== ==================
+=================================== ================= ========== ========== ==========
+Figure                               biquad2 schematic  tt         slow       fast
+                                     (tt, 26c1143)
+=================================== ================= ========== ========== ==========
+f3db_mid_khz (kHz)                   5.252             5.170      4.306      6.461
+best trim code                       4                 4          2          7
+f3db at the best code (kHz)          5.252             5.170      5.152      5.146
+trim range left beyond it (%)                          19.7       23.1       0
+shape_error_db (dB)                  0.138             0.090      0.058      0.109
+pair_saturation_margin_mv (mV)       146.9             146.2      204.8      79.4
+load_saturation_margin_mv (mV)       90.9              90.9       102.6      53.7
+tail_saturation_margin_mv (mV)       284.4             284.4      115.4      447.2
+cmrr_5khz_db (dB)                    97.7              97.80      97.54      98.22
+noise (uVrms)                        47.91             48.04      51.77      46.46
+wakeup (us)                          506.5             515.7      593.1      408.3
+active_power (uW)                    6.297             6.297      4.610      9.606
+=================================== ================= ========== ========== ==========
 
 The extracted wiring adds 1.12 to 1.21 pF to each node of biquad2, where the
-estimated wire loads held 25 to 30 fF, and mid code is 1.6% lower. The
-``response`` run took 2 min 0 s and the ``wakeup`` run 6 min 2 s, each one
-ngspice thread on a machine shared with other runs.
+estimated wire loads held 25 to 30 fF, and mid code is 1.6% lower at tt. The
+whole filter's CMRR at 5 kHz follows biquad1, whose block alone reads 97.3 dB
+at slow, while biquad2 alone reads 116.6 dB. Biquad2's 20 dB over biquad1 has
+not been traced to a term; both biquads have the same inner-pair figures and
+the same shapes without a mirror partner in their cells, and they differ in
+the damping cell and its place. The noise bench's shares now come from both
+extracted blocks, assigned by device model and nets, with nothing unassigned
+(at tt: pairs 32.1%, degeneration 27.0%, load resistors 18.0%, flicker
+8.4%, tail resistors 6.7%, tail MOS 4.4%, load MOS 3.5%).
+
+With both biquads extracted, one ``wakeup`` run at tt took 4 min 36 s
+(``signoff sim signoff/natsym.toml wakeup --corner tt`` on a96b498, one
+ngspice thread beside one other job), and one sample of the ``mismatch``
+bench took 37.6 s when its deck was rerun alone by ngspice from the run
+folder of ``signoff sim signoff/natsym.toml mismatch --corner tt`` on
+a96b498. The ``startup`` bench became the longest of the sign-off, 10 min
+23 s at slow in the CI run on 2548766, so the whole filter's configuration
+now starts the long transients first.
 
 Symmetry inside the cells
 -------------------------
