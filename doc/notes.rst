@@ -485,3 +485,17 @@ With both biquads extracted (``make crossings`` on a00dbd8) mid code is about
 on code 7 at 5.133 and 5.085 kHz with no code beyond it, slow_hot uses code 2
 at 5.105 kHz, and the noise at slow and 70 C reads 58.82 uVrms. The corners'
 own figures are in the README's results.
+
+CI over its time with both biquads extracted
+--------------------------------------------
+
+The first clean-clone CI with both biquads extracted (2548766) took 1526 s on
+8 cores, over the 25 minutes that CI is held to. Biquad2's extracted netlist
+roughly doubled the longest transients: the ``startup`` bench took 10 min
+23 s at slow and ``wakeup`` about 6 min at each corner. The sign-off starts
+benches in the order of the configuration, so ``startup`` began five minutes
+into the whole filter's run, and the two drawn cells' configurations ran one
+after the other. The whole filter now lists ``startup``, ``restart`` and
+``wakeup`` first, and ``.ci/run`` runs ``signoff/biquad1.toml`` and
+``signoff/biquad2.toml`` side by side before it. The next clean-clone CI
+(65aa72e) took 1308 s with the same figures.
