@@ -6,6 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import capsym  # noqa: E402
+
 LINE = re.compile(r"^([io]noise_total)(?:_(.+?))?\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CLOSURE = 0.01
 
@@ -105,25 +108,6 @@ class Subcircuit:
         return self._chains
 
 
-def spice_lines(path, seen):
-    path = Path(path)
-    if path in seen:
-        return
-    seen.add(path)
-    pending = None
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and pending is not None:
-                pending += " " + line[1:]
-                continue
-            if pending is not None:
-                yield path, pending
-            pending = line
-    if pending is not None:
-        yield path, pending
-
-
 def read_netlist(deck):
     """Subcircuits of a run's deck and of the files it includes by a relative path;
     the kit's libraries are left out. The top level is the subcircuit ''."""
@@ -133,7 +117,11 @@ def read_netlist(deck):
     seen = set()
     files = [Path(deck)]
     while files:
-        for path, line in spice_lines(files.pop(0), seen):
+        path = files.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        for _, line in capsym.logical_lines(path):
             words = re.findall(r"'[^']*'|\{[^}]*\}|\S+", line.lower())
             if not words or words[0].startswith("*"):
                 continue
@@ -272,17 +260,14 @@ def device_role(subcircuit, device):
         return None
     if device in subcircuit.elements:
         nodes, kind, values = subcircuit.elements[device]
-        if kind == "r" and "0" in nodes and values and float_value(values[0]) >= FLOAT_TIE:
-            return "other"
+        if kind == "r" and "0" in nodes and values:
+            try:
+                resistance = capsym.value_of(values[0], device)
+            except capsym.NetlistError:
+                return None
+            if resistance >= FLOAT_TIE:
+                return "other"
     return None
-
-
-def float_value(word):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?\w*", word)
-    if match is None:
-        return 0.0
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def locate(netlist, term):
@@ -373,7 +358,7 @@ def main(argv):
     deck = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(terms_path), "run.sp")
     try:
         result, blocks = shares(*read_terms(terms_path), read_netlist(deck))
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, capsym.NetlistError) as error:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1
     for line in describe(blocks):

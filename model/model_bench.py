@@ -476,15 +476,17 @@ def main():
         cells[variant]["voffset_sigma"] = (statistics["sigma"], "V")
         cells[variant]["voffset_samples"] = (statistics["count"], "")
 
-    # biquad1's inputs are driven by the source, biquad2's by biquad1's output node
-    nodes, couplings = {}, {}
+    # a biquad's input wiring loads the node that drives it, where that node is
+    # the other biquad's; biquad1's inputs are driven by the source
+    nodes, couplings, input_wires = {}, {}, {}
     for block in BLOCK_NETS:
         block_figures, block_couplings, inputs = block_nodes(env["netlist"], block, env["cap"])
         nodes.update(block_figures)
         couplings.update({(block, *pair): farads for pair, farads in block_couplings.items()})
-        if block != "biquad1":
-            for node, farads in inputs.items():
-                nodes[node]["wire"] += farads
+        input_wires.update(inputs)
+    for node, farads in input_wires.items():
+        if node in nodes:
+            nodes[node]["wire"] += farads
 
     # model filter against the transistor filter
     parameters_file = folder / "model_parameters.spice"
