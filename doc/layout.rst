@@ -189,7 +189,7 @@ Results
 -------
 
 ``signoff run signoff/biquad1.toml`` in the final ``bash .ci/run`` on a fresh
-clone of commit 65aa72e finds no DRC error in the PDK's KLayout
+clone of commit 7f77a23 finds no DRC error in the PDK's KLayout
 deck, LVS matched, every row met and both planted faults caught. Its figures
 equal those of the CI run on 26c1143, before biquad2 was drawn. Every figure
 in this section comes from the extracted layout, except those of the rules
@@ -276,7 +276,7 @@ cell's labels are identical.
 
 ``signoff run signoff/biquad2.toml --out build/signoff/bq2-run`` on commit
 9fba4f5 finds no DRC error, LVS matched and every row met (SIGNOFF PASS), and
-the final ``bash .ci/run`` on a fresh clone of 65aa72e gives the same
+the final ``bash .ci/run`` on a fresh clone of 7f77a23 gives the same
 figures, with the planted strap fault caught. The
 figures below come from the extracted layout, except those of the rules and
 centroid benches, which are measured on the GDS.
@@ -376,7 +376,8 @@ Whole filter with both biquads extracted
 With biquad2's layout in ``signoff/natsym.toml``, every bench of the whole
 filter simulates both extracted biquads, and only the bias block stays
 schematic. The figures below come from ``signoff run signoff/natsym.toml`` in
-the final ``bash .ci/run`` on a fresh clone of commit 65aa72e, which the
+the final ``bash .ci/run`` on a fresh clone of commit 7f77a23 (the same
+figures as the run on 65aa72e), which the
 README's results name, beside the CI run on 26c1143 with biquad2's schematic.
 
 =================================== ================= ========== ========== ==========

@@ -498,4 +498,4 @@ into the whole filter's run, and the two drawn cells' configurations ran one
 after the other. The whole filter now lists ``startup``, ``restart`` and
 ``wakeup`` first, and ``.ci/run`` runs ``signoff/biquad1.toml`` and
 ``signoff/biquad2.toml`` side by side before it. The next clean-clone CI
-(65aa72e) took 1308 s with the same figures.
+(65aa72e) took 1308 s with the same figures, and the last (7f77a23) 1206 s.
