@@ -1,7 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := gm_1u26 gm_2u33 gm_0u96 node_short integrator_cap bias
+LEAVES := gm_1u26 gm_2u33 gm_0u96 node_short integrator_cap bias front
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3

@@ -9,7 +9,8 @@ vdd vdd 0 dc {vdd}
 
 xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
 + vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
-+ tr0 tr0b tr1 tr1b tr2 tr2b bias
++ tr0 tr0b tr1 tr1b tr2 tr2b 0 0 vbp_front vbn_front
++ cha chab chb chbb byp bypb fonb hold bias
 
 xdut inp inn outp outn vcm vbp_1u26 vbn_1u26 vbp_0u96 vbn_0u96
 + tr0 tr0b tr1 tr1b tr2 tr2b shorten precharge vdd 0 biquad2

@@ -26,7 +26,7 @@ CELL_ROLES = (
     ("cmfb", re.compile(r"^x[mr]dda_")),
 )
 TRANSCONDUCTOR = "gm_cell"
-OTHER_CELLS = {"node_short", "integrator_cap", "bias"}
+OTHER_CELLS = {"node_short", "integrator_cap", "bias", "front"}
 
 # extracted view: a flat block keeps the transconductors' inner nets as
 # labelled in the layout (xgin_xcore_ts_p) and renumbers every device

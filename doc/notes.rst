@@ -499,3 +499,50 @@ after the other. The whole filter now lists ``startup``, ``restart`` and
 ``wakeup`` first, and ``.ci/run`` runs ``signoff/biquad1.toml`` and
 ``signoff/biquad2.toml`` side by side before it. The next clean-clone CI
 (65aa72e) took 1308 s with the same figures, and the last (7f77a23) 1206 s.
+
+Front stage gain below 8 at first
+---------------------------------
+
+The first ``front_block`` run at tt (schematic) had R_d at 0.75 MOhm, 5% above
+the lossless value, and gave a chopped gain of 7.29 and a static gain of 7.34.
+The loss at the drain nodes and the pair's finite gm took more than those 5%.
+R_d was re-centred from two gain runs to ten 161 um segments (about
+0.81 MOhm), which gives a chopped gain of 7.98 at tt, 8.00 at slow and 8.08 at
+fast in the final ``front_block`` runs. The output pole moved from 208 to
+184 kHz at tt with it, which still moves the response at 5 kHz by less than
+0.01 dB.
+
+Front stage raw offset over its limit
+-------------------------------------
+
+With a pair of 640 um^2 per device, 1 um wide rppd in the tails and sinks, a
+4/12 um sink unit and a 2/6 um cmfb unit, ten fixed-seed samples of
+``front_block`` at tt gave a raw offset of 0.32 mV as one sigma, about 1 mV as
+three, against 0.9 mV. Tail and sink currents refer to the input at about
+85 mV per unit of relative mismatch, so they weigh as much as the pair. The
+pair grew to 1000 um^2 per device at the same W/L, the rppd of the tails,
+sinks and R_s went to 2 um width at the same resistance, the sink unit to
+6/18 um and the cmfb unit to 3/9 um. Ten samples then gave 0.22 mV as one
+sigma (|mean| plus three sigma 0.68 mV), and the edge loss rose from 0.69% to
+0.96% with the larger drain nodes.
+
+Front stage leakage in power-down
+---------------------------------
+
+The first whole-filter ``powerdown`` run at fast with the front stage present
+(direct mode, extracted biquads) drew 72.3 nA, 9.3 nA more than the same
+bench without it (63.0 nA). A separate supply on the front stage in its
+block bench, with bias_en low at fast, split this into 3.9 nA in the front
+stage, of which 3.4 nA came through its two tails, and 5.4 nA in the bias
+block (1.3 nA in the front line, 1.5 nA in the new logic, and about 1 nA of
+gate current from vbp_front held at vdd into the tails). A PMOS cut above every
+front tail unit, driven by fonb, and stacked pull-downs in the two receivers
+whose outputs are high in power-down brought the bench to 69.5 nA, 6.5 nA
+above the filter alone, against the front stage's 5 nA. This is still open.
+
+A parameter named like a subcircuit
+-----------------------------------
+
+ngspice refuses a parameter that has the name of a subcircuit in the same deck
+("Undefined parameter [front]"), so the mode parameter of the benches is
+``front_mode`` and not ``front``.

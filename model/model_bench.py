@@ -35,7 +35,7 @@ OSDI = ROOT / "build" / "model" / "gm_model.osdi"
 MODEL_NETLIST = ROOT / "model" / "natsym_model.spice"
 VCM = 0.38
 SAMPLES = 30
-ZERO_OFFSET_INSTANCE = "xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good natsym"
+ZERO_OFFSET_INSTANCE = "xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good front_en chop natsym"
 WORKERS = 4
 SPOT_HZ = 5000.0
 LOW_HZ = 10.0
@@ -65,7 +65,8 @@ CELL_DECK = """\
 vdd vdd 0 dc {{vdd}}
 xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
 + vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
-+ tr0 tr0b tr1 tr1b tr2 tr2b bias
++ tr0 tr0b tr1 tr1b tr2 tr2b 0 0 vbp_front vbn_front
++ cha chab chb chbb byp bypb fonb hold bias
 
 * vcm from the chip's reference through 10 kOhm and 100 pF
 vref vref 0 dc {vcm}
@@ -166,7 +167,8 @@ SAMPLE_DECK = """\
 vdd vdd 0 dc {{vdd}}
 xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
 + vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
-+ tr0 tr0b tr1 tr1b tr2 tr2b bias
++ tr0 tr0b tr1 tr1b tr2 tr2b 0 0 vbp_front vbn_front
++ cha chab chb chbb byp bypb fonb hold bias
 vref vref 0 dc {vcm}
 rref vref vcm 10k
 cref vcm 0 100p

@@ -152,7 +152,7 @@ def offset_draws(corner, data, parameters_file):
         draws.append(values)
         settings = " ".join(f"{name}={value:.6e}" for name, value in values.items())
         instances.append(f"xdraw{draw} vdd 0 inp inn outp_{draw} outn_{draw} vcm bias_en short trim2 trim1 trim0 "
-                         f"good_{draw} natsym {settings}")
+                         f"good_{draw} front_en chop natsym {settings}")
 
     def lines(tag):
         return "\n".join(f"let {tag}{draw} = v(outp_{draw})-v(outn_{draw})\necho \"{tag}{draw} = $&{tag}{draw}\""

@@ -66,6 +66,7 @@ cc15 outp outn {cc2_x4p_x4n}
 .ends biquad2_model
 
 .subckt natsym vdd vss inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good
++ front_en chop
 + vos1_in=0 vos1_damp=0 vos1_int=0 vos1_fb=0 vos2_in=0 vos2_damp=0 vos2_int=0 vos2_fb=0
 xbq1 inp inn mid_p mid_n vcm vss biquad1_model
 + vos_in={vos1_in} vos_damp={vos1_damp} vos_int={vos1_int} vos_fb={vos1_fb}
@@ -73,6 +74,7 @@ xbq2 mid_p mid_n outp outn vcm vss biquad2_model
 + vos_in={vos2_in} vos_damp={vos2_damp} vos_int={vos2_int} vos_fb={vos2_fb}
 
 * the model is biased and trimmed to mid code by its parameters, so bias_en,
-* short and the trim pins are not used and bias_good is held high
+* short and the trim pins are not used and bias_good is held high; it has no
+* front stage yet, so it is the direct mode whatever front_en and chop are
 rgood bias_good vdd 1meg
 .ends natsym

@@ -25,3 +25,9 @@ def test_integrator_cap_schematic_matches_its_generator(tmp_path):
     subprocess.run([sys.executable, str(XSCHEM / "gen_integrator_cap.py"), str(tmp_path / "integrator_cap.sch")],
                    check=True, cwd=ROOT)
     assert (tmp_path / "integrator_cap.sch").read_text() == (XSCHEM / "integrator_cap.sch").read_text()
+
+
+def test_front_schematic_matches_its_generator(tmp_path):
+    subprocess.run([sys.executable, str(XSCHEM / "gen_front.py"), str(tmp_path)], check=True, cwd=ROOT)
+    for name in ("front.sch", "front.sym"):
+        assert (tmp_path / name).read_text() == (XSCHEM / name).read_text(), name

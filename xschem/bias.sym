@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 320 -120 320 -120 -20 {}
+P 4 5 -120 -20 120 -20 120 560 -120 560 -120 -20 {}
 L 4 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
 T {vdd} -115 -6 0 0 0.15 0.15 {}
@@ -74,5 +74,41 @@ T {tr2} 115 254 0 1 0.15 0.15 {}
 L 4 120 280 140 280 {}
 B 5 137.5 277.5 142.5 282.5 {name=tr2b dir=out}
 T {tr2b} 115 274 0 1 0.15 0.15 {}
+L 4 120 300 140 300 {}
+B 5 137.5 297.5 142.5 302.5 {name=front_en dir=in}
+T {front_en} 115 294 0 1 0.15 0.15 {}
+L 4 120 320 140 320 {}
+B 5 137.5 317.5 142.5 322.5 {name=chop dir=in}
+T {chop} 115 314 0 1 0.15 0.15 {}
+L 4 120 340 140 340 {}
+B 5 137.5 337.5 142.5 342.5 {name=vbp_front dir=out}
+T {vbp_front} 115 334 0 1 0.15 0.15 {}
+L 4 120 360 140 360 {}
+B 5 137.5 357.5 142.5 362.5 {name=vbn_front dir=out}
+T {vbn_front} 115 354 0 1 0.15 0.15 {}
+L 4 120 380 140 380 {}
+B 5 137.5 377.5 142.5 382.5 {name=cha dir=out}
+T {cha} 115 374 0 1 0.15 0.15 {}
+L 4 120 400 140 400 {}
+B 5 137.5 397.5 142.5 402.5 {name=chab dir=out}
+T {chab} 115 394 0 1 0.15 0.15 {}
+L 4 120 420 140 420 {}
+B 5 137.5 417.5 142.5 422.5 {name=chb dir=out}
+T {chb} 115 414 0 1 0.15 0.15 {}
+L 4 120 440 140 440 {}
+B 5 137.5 437.5 142.5 442.5 {name=chbb dir=out}
+T {chbb} 115 434 0 1 0.15 0.15 {}
+L 4 120 460 140 460 {}
+B 5 137.5 457.5 142.5 462.5 {name=byp dir=out}
+T {byp} 115 454 0 1 0.15 0.15 {}
+L 4 120 480 140 480 {}
+B 5 137.5 477.5 142.5 482.5 {name=bypb dir=out}
+T {bypb} 115 474 0 1 0.15 0.15 {}
+L 4 120 500 140 500 {}
+B 5 137.5 497.5 142.5 502.5 {name=fonb dir=out}
+T {fonb} 115 494 0 1 0.15 0.15 {}
+L 4 120 520 140 520 {}
+B 5 137.5 517.5 142.5 522.5 {name=hold dir=out}
+T {hold} 115 514 0 1 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}

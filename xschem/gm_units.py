@@ -34,3 +34,13 @@ def junction(width, fingers):
         per_s = 2 * (width * (2 + (n - 2) / 2) + 2 * z1 + (n - 2) / 2 * z2)
         per_d = (width + z2) * n
     return (f"as={area_s:.4g}p ad={area_d:.4g}p ps={per_s:.4g}u pd={per_d:.4g}u")
+
+# front stage, in units of a 43-unit bias line (43/25 of the unit cell's
+# current, about 189 nA at typical); the rppd is 2 um wide because its
+# mismatch in the tails and sinks is offset before chopping
+FRONT_LINE_UNITS = 43
+FRONT_TAIL_UNIT = (12, 7)
+FRONT_TAIL_SEGMENTS, FRONT_TAIL_SEG_L = 10, 253
+FRONT_SINK_UNIT = (6, 18)
+FRONT_SINK_SEGMENTS, FRONT_SINK_SEG_L = 8, 673
+FRONT_RES_W = 2
