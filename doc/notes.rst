@@ -524,7 +524,10 @@ pair grew to 1000 um^2 per device at the same W/L, the rppd of the tails,
 sinks and R_s went to 2 um width at the same resistance, the sink unit to
 6/18 um and the cmfb unit to 3/9 um. Ten samples then gave 0.22 mV as one
 sigma (|mean| plus three sigma 0.68 mV), and the edge loss rose from 0.69% to
-0.96% with the larger drain nodes.
+0.96% with the larger drain nodes. After the power-down cuts below, ten
+samples at each corner gave 0.11 mV as one sigma and 0.39 mV (tt), 0.38 mV
+(slow) and 0.40 mV (fast) as |mean| plus three sigma. Ten samples fix sigma
+only to about a quarter, and the two sets at tt differ by more than that.
 
 Front stage leakage in power-down
 ---------------------------------
