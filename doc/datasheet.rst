@@ -27,7 +27,7 @@ Block diagram
                |          x1 <- gm_1u26 (from x2, crossed) |   |          x3 <- gm_1u26 (from x4, crossed) |
                +-------------------------------------------+   +-------------------------------------------+
     every node half: 40 pF of cap_cmim to vss; every node pair: a node short
-    bias: constant-gm reference, start-up, bias_good          natsym_wake: bias_en, short, ready
+    bias: constant-gm reference, start-up, bias_good          natsym_wake: bias_en, short, ready, chop
 
 Each transconductor is a PMOS differential pair in weak inversion with split
 tails and rppd source degeneration, whose three binary trim segments are
@@ -101,6 +101,9 @@ The sequencer ``natsym_wake`` runs on dvdd and drives bias_en and short.
    * - ready
      - output
      - high once the output has settled
+   * - chop
+     - output
+     - chopping clock for the front stage, toggled on every rising clock edge while bias_en is high (16.384 kHz, 50% duty), low while bias_en is low
 
 Operating conditions
 --------------------

@@ -7,7 +7,8 @@ module natsym_wake (
     input  logic bias_good,
     output logic bias_en,
     output logic short,
-    output logic ready
+    output logic ready,
+    output logic chop
 );
 
     localparam int OPEN_COUNT  = 3;
@@ -20,15 +21,17 @@ module natsym_wake (
     logic [4:0] count_next;
     logic       open_q;
     logic       ready_q;
+    logic       chop_q;
 
     // power-down path, no clock needed
     assign clear_n = rst_n & enable;
     assign bias_en = clear_n;
 
     // bias_good synchroniser
-    // No reset synchroniser on clear_n. Every flop is released with its D input
-    // equal to its reset value, because bias_good is still low when enable
-    // rises, so the release can never race a clock edge into a wrong state.
+    // No reset synchroniser on clear_n. Every flop but chop_q is released with
+    // its D input equal to its reset value, because bias_good is still low when
+    // enable rises, so the release can never race a clock edge into a wrong
+    // state. A release close to an edge can only move chop's phase by a period.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             bias_meta <= 1'b0;
@@ -58,12 +61,19 @@ module natsym_wake (
         end
     end
 
+    // chopping clock, half the clock rate
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) chop_q <= 1'b0;
+        else          chop_q <= ~chop_q;
+    end
+
     // outputs
     // Gating with bias_sync closes the shorts on the edge that loses bias_good,
     // and gating with clear_n keeps the outputs known in reset before any clear
-    // edge. Neither gate can glitch, since the flags move only while bias_sync
-    // is steady.
+    // edge. No gate can glitch, since the flags move only while bias_sync is
+    // steady and chop_q is already low whenever clear_n moves.
     assign short = ~(open_q & bias_sync & clear_n);
     assign ready = ready_q & bias_sync & clear_n;
+    assign chop  = chop_q & clear_n;
 
 endmodule

@@ -21,7 +21,7 @@ BENCH_LINES = {
     "fail": re.compile(rf"FAIL \w+ {TIME}$"),
 }
 RESET_LINES = {
-    "unknown": re.compile(rf"unknown (bias_en|short|ready) = [xz] {TIME}$"),
+    "unknown": re.compile(rf"unknown (bias_en|short|ready|chop) = [xz] {TIME}$"),
 }
 
 

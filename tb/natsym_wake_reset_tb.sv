@@ -14,6 +14,7 @@ module natsym_wake_reset_tb;
     wire  bias_en;
     wire  short;
     wire  ready;
+    wire  chop;
 
     natsym_wake dut (
         .clk       (clk),
@@ -22,7 +23,8 @@ module natsym_wake_reset_tb;
         .bias_good (bias_good),
         .bias_en   (bias_en),
         .short     (short),
-        .ready     (ready)
+        .ready     (ready),
+        .chop      (chop)
     );
 
     integer seed = 20240611;
@@ -44,12 +46,13 @@ module natsym_wake_reset_tb;
         count_output("bias_en", bias_en);
         count_output("short", short);
         count_output("ready", ready);
+        count_output("chop", chop);
     endtask
 
     // outputs are sampled 1 ps after they move, because at time zero the order in
     // which the simulator first evaluates the gates shows unknowns that no
     // settled state holds
-    always @(bias_en or short or ready) begin
+    always @(bias_en or short or ready or chop) begin
         #(SETTLE);
         if (sampling) sample();
     end

@@ -8,6 +8,7 @@ module natsym_wake_tb;
     localparam int      OPEN_EDGE   = 5;
     localparam int      READY_EDGES = 14;
     localparam int      CLOSE_EDGE  = 2;
+    localparam int      CHOP_CYCLES = 8;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -16,6 +17,7 @@ module natsym_wake_tb;
     wire  bias_en;
     wire  short;
     wire  ready;
+    wire  chop;
 
     natsym_wake dut (
         .clk       (clk),
@@ -24,7 +26,8 @@ module natsym_wake_tb;
         .bias_good (bias_good),
         .bias_en   (bias_en),
         .short     (short),
-        .ready     (ready)
+        .ready     (ready),
+        .chop      (chop)
     );
 
     int checks   = 0;
@@ -156,19 +159,38 @@ module natsym_wake_tb;
         if (watching) check("bias_en_is_enable_and_rst_n", bias_en === (enable & rst_n));
     end
 
-    always @(bias_en or short or ready) begin
+    always @(bias_en or short or ready or chop) begin
         #(SETTLE);
         if (watching) begin
-            check("outputs_known", known(bias_en) && known(short) && known(ready));
-            if (bias_en !== 1'b1) check("idle_outputs", short === 1'b1 && ready === 1'b0);
+            check("outputs_known", known(bias_en) && known(short) && known(ready) && known(chop));
+            if (bias_en !== 1'b1)
+                check("idle_outputs", short === 1'b1 && ready === 1'b0 && chop === 1'b0);
             if (ready === 1'b1) check("ready_only_when_open", short === 1'b0);
         end
+    end
+
+    // chop toggles on every rising edge while bias_en is high, and moves at no
+    // other time except its clear
+    logic chop_at_edge;
+    bit   chop_running;
+
+    always @(posedge clk) begin
+        chop_at_edge = chop;
+        chop_running = bias_en === 1'b1;
+        #(SETTLE);
+        if (watching && chop_running && bias_en === 1'b1)
+            check("chop_toggles_on_edge", known(chop_at_edge) && chop === ~chop_at_edge);
+    end
+
+    always @(chop) begin
+        if (watching)
+            check("chop_moves_on_edge_or_clear", $realtime == edge_time || bias_en !== 1'b1);
     end
 
     // helpers
     function automatic bit state_clear();
         return dut.bias_meta === 1'b0 && dut.bias_sync === 1'b0 && dut.count === '0
-            && dut.open_q === 1'b0 && dut.ready_q === 1'b0;
+            && dut.open_q === 1'b0 && dut.ready_q === 1'b0 && dut.chop_q === 1'b0;
     endfunction
 
     task automatic edges(int count);
@@ -185,6 +207,7 @@ module natsym_wake_tb;
         check({name, "_bias_en_low"}, bias_en === 1'b0);
         check({name, "_short_high"}, short === 1'b1);
         check({name, "_ready_low"}, ready === 1'b0);
+        check({name, "_chop_low"}, chop === 1'b0);
         check({name, "_state_cleared"}, state_clear());
     endtask
 
@@ -245,6 +268,35 @@ module natsym_wake_tb;
         bias_lost = 1'b0;
     endtask
 
+    // period and high time of chop over whole cycles, from its first rise after
+    // enable; the first rise must come on the first edge
+    task automatic expect_chop(string name);
+        realtime rise_time, fall_time, last_rise;
+        int      first_edge, cycle;
+        bit      period_ok, high_ok;
+        period_ok  = 1'b1;
+        high_ok    = 1'b1;
+        first_edge = edge_count + 1;
+        @(posedge chop);
+        rise_time = $realtime;
+        check({name, "_chop_starts_on_first_edge"}, edge_count == first_edge
+              && rise_time == edge_time);
+        for (cycle = 0; cycle < CHOP_CYCLES; cycle++) begin
+            @(negedge chop);
+            fall_time = $realtime;
+            if (fall_time - rise_time < PERIOD - SETTLE || fall_time - rise_time > PERIOD + SETTLE)
+                high_ok = 1'b0;
+            last_rise = rise_time;
+            @(posedge chop);
+            rise_time = $realtime;
+            if (rise_time - last_rise < 2 * PERIOD - SETTLE
+                || rise_time - last_rise > 2 * PERIOD + SETTLE)
+                period_ok = 1'b0;
+        end
+        check({name, "_chop_period_two_clocks"}, period_ok);
+        check({name, "_chop_high_one_clock"}, high_ok);
+    endtask
+
     int      phase_index;
     realtime good_phase;
     realtime pulse_width;
@@ -261,7 +313,8 @@ module natsym_wake_tb;
         rst_n  = 1'b0;
         enable = 1'b0;
         #(SETTLE);
-        check("power_on_reset_outputs", bias_en === 1'b0 && short === 1'b1 && ready === 1'b0);
+        check("power_on_reset_outputs", bias_en === 1'b0 && short === 1'b1 && ready === 1'b0
+              && chop === 1'b0);
         watching = 1'b1;
         edges(3);
         #(HALF_PERIOD / 3);
@@ -273,6 +326,7 @@ module natsym_wake_tb;
         $display("sequence normal_wakeup at %0.3f ns", $realtime);
         at_phase(0.3 * PERIOD);
         wake("normal_wakeup", 100_000.0);
+        expect_chop("normal_wakeup");
         expect_release("normal_wakeup");
         edges(10);
         check("normal_wakeup_stays_ready", short === 1'b0 && ready === 1'b1

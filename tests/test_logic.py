@@ -111,6 +111,25 @@ def test_reset_test_sees_unknown_in_broken_copy(tmp_path, edits):
     assert "unknown " in completed.stderr
 
 
+# chop held until bias_good is synchronised, chop cleared only on a clock edge,
+# and chop pulled low while the clock is high (a quarter duty)
+@pytest.mark.parametrize("edits, failed", [
+    ([("else          chop_q <= ~chop_q;", "else if (bias_sync) chop_q <= ~chop_q;")],
+     "chop_starts_on_first_edge"),
+    ([("always_ff @(posedge clk or negedge clear_n) begin\n        if (!clear_n) chop_q",
+       "always_ff @(posedge clk) begin\n        if (!clear_n) chop_q"),
+      ("assign chop  = chop_q & clear_n;", "assign chop  = chop_q;")],
+     "chop_low"),
+    ([("assign chop  = chop_q & clear_n;", "assign chop  = chop_q & clear_n & ~clk;")],
+     "chop_high_one_clock"),
+], ids=["chop_waits_for_bias_good", "chop_without_reset", "chop_short_duty"])
+def test_bench_catches_broken_chop(tmp_path, edits, failed):
+    completed = run(tmp_path, "--rtl", broken_copy(tmp_path, *edits))
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout)["failures"] > 0
+    assert failed in completed.stderr
+
+
 def test_missing_rtl_fails(tmp_path):
     completed = run(tmp_path, "--rtl", tmp_path / "absent.sv")
     assert completed.returncode != 0

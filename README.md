@@ -16,7 +16,7 @@ inp/inn --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> g
             |          x1 <- gm_1u26 (from x2, crossed) |   |          x3 <- gm_1u26 (from x4, crossed) |
             +-------------------------------------------+   +-------------------------------------------+
  every node half: integrator_cap (40 pF of cap_cmim to vss); every node pair: node_short
- bias: constant-gm reference, start-up, bias_good, lines per cell variant    natsym_wake: bias_en, short, ready
+ bias: constant-gm reference, start-up, bias_good, lines per cell variant    natsym_wake: bias_en, short, ready, chop
 ```
 
 The datasheet, `doc/datasheet.rst`, describes Natsym as a product, with
@@ -128,6 +128,8 @@ Biquad2 alone (`signoff/biquad2.toml`), every figure from its layout: the extrac
 The sequencer `natsym_wake` (rtl/) drives bias_en, short and ready from
 enable, rst_n and bias_good on a 32.768 kHz clock. The shorts open on the
 fifth clock edge after bias_good rises and ready follows 14 periods later.
+It also drives chop, the front stage's chopping clock at 16.384 kHz, which
+toggles on every rising clock edge while bias_en is high.
 
 ## Use
 
