@@ -13,7 +13,7 @@ vdvdd dvdd 0 {dvdd}
 vclk clk 0 0
 vrst rst_n 0 0
 venable enable 0 0
-xseq clk rst_n enable bias_good bias_en short ready dvdd 0 sequencer
+xseq clk rst_n enable bias_good bias_en short ready chop dvdd 0 sequencer
 rlt2 dvdd trim2 1k
 rlt1 0 trim1 1k
 rlt0 0 trim0 1k

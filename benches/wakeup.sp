@@ -17,7 +17,7 @@ vdvdd dvdd 0 {dvdd}
 vclk clk 0 pulse(0 {dvdd} 5u 1n 1n {0.5/32768-1n} {1/32768})
 vrst rst_n 0 {dvdd}
 venable enable 0 pwl(0 0 {tenable} 0 {tenable+1n} {dvdd})
-xseq clk rst_n enable bias_good bias_en short ready dvdd 0 sequencer
+xseq clk rst_n enable bias_good bias_en short ready chop dvdd 0 sequencer
 rlt2 dvdd trim2 1k
 rlt1 0 trim1 1k
 rlt0 0 trim0 1k
