@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings clean
+.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings extras clean
 
 # widest and longest first, since make typical starts the first that fits
 BENCHES := model mismatch wakeup startup flow noise restart powerdown response trim cmrr stability capsym logic
@@ -51,6 +51,16 @@ datasheet:
 	$(PYTHON) doc/readme_results.py $(RUN) "$(LABEL)"
 	$(PYTHON) doc/datasheet.py $(RUN) build/sweeps "$(LABEL)"
 	$(PYTHON) doc/datasheet_plots.py $(RUN) build/sweeps doc/plots
+
+# supply rejection over mismatch samples, corner drift over temperature, group
+# delay and input capacitance in direct mode, outside the sign-off; each bench
+# through signoff sim into EXTRAS, on at most EXTRAS_CORES cores; writes
+# doc/extras.rst
+EXTRAS ?= build/extras
+EXTRAS_SAMPLES ?= 30
+EXTRAS_CORES ?= 2
+extras: setup netlist rtl layout model
+	$(PYTHON) doc/extras.py --out $(EXTRAS) --samples $(EXTRAS_SAMPLES) --cores $(EXTRAS_CORES)
 
 # biquad1's asymmetric couplings weighted by the common-mode voltage across
 # them, from the block bench at tt on the extracted layout; outside the sign-off

@@ -3,10 +3,10 @@
 .include spice/biquad2.spice
 .include spice/natsym.spice
 
-.param vid=0 acd=0 acc=0 acref=0 ramp=0 amp=0 fsig=1k
+.param vid=0 acd=0 acc=0 acref=0 acs=0 ramp=0 amp=0 fsig=1k
 
-* ramp=1 brings the supply up from 0 V in 10 us
-vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+* ramp=1 brings the supply up from 0 V in 10 us, acs puts AC ripple on it
+vdd vdd 0 dc {vdd} ac {acs} pwl(0 {vdd*(1-ramp)} 10u {vdd})
 
 xdut vdd 0 inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good natsym
 

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Runs the datasheet's extra benches through signoff sim on the whole filter
+and writes doc/extras.rst from their logs.
+
+Usage: extras.py [--out FOLDER] [--samples N] [--cores N]
+"""
+import argparse
+import re
+import statistics
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/extras.toml"
+RECORD = ROOT / "doc" / "extras.rst"
+TEMPERATURES = (0, 20, 27, 45, 70)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+TEMP = re.compile(r"^\.temp (\S+)$", re.MULTILINE)
+SEED = re.compile(r"^\.option seed=(\d+)", re.MULTILINE)
+
+FIGURES = {
+    "psrr": ("supply_gain_50hz_db", "supply_gain_1khz_db", "psrr_50hz_db", "psrr_1khz_db"),
+    "corner_drift": ("f3db_khz",),
+    "group_delay": ("group_delay_dc_us", "group_delay_1khz_us", "group_delay_2khz_us",
+                    "group_delay_max_us", "group_delay_min_us", "group_delay_variation_us"),
+    "input_cap": ("cin_diff_pf", "rin_diff_mohm", "cin_cm_pf", "cin_cm_per_pin_pf"),
+}
+
+
+class ExtrasError(Exception):
+    pass
+
+
+def simulate(bench, folder, cores, *options):
+    """One signoff sim call at tt. Returns its wall time in seconds and its
+    note on the view that it simulated."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", str(cores),
+               "--out", str(folder), *options]
+    print(" ".join(command), flush=True)
+    start = time.monotonic()
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    seconds = time.monotonic() - start
+    (ROOT / folder).mkdir(parents=True, exist_ok=True)
+    (ROOT / folder / "signoff.log").write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        raise ExtrasError(f"signoff sim {bench} exited with {completed.returncode}:\n"
+                          f"{completed.stdout}{completed.stderr}")
+    notes = [line for line in completed.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if len(notes) != 1:
+        raise ExtrasError(f"signoff sim {bench} printed no view note:\n{completed.stdout}")
+    view = notes[0].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    return seconds, view
+
+
+def read_runs(folder, bench):
+    """Every run folder of a bench, each with its temperature, seed and figures."""
+    runs = []
+    for log in sorted((ROOT / folder / "spec" / bench).glob("*/run.log")):
+        deck = (log.parent / "run.sp").read_text()
+        temperatures = TEMP.findall(deck)
+        seeds = SEED.findall(deck)
+        if len(temperatures) != 1 or len(seeds) != 1:
+            raise ExtrasError(f"{log.parent}/run.sp: no single .temp and seed")
+        found = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if not match or match.group(1) not in FIGURES[bench]:
+                continue
+            name, text = match.groups()
+            if name in found:
+                raise ExtrasError(f"{log}: {name} printed twice")
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise ExtrasError(f"{log}: {name} is not a number: {text!r}") from None
+        missing = [name for name in FIGURES[bench] if name not in found]
+        if missing:
+            raise ExtrasError(f"{log}: no {', '.join(missing)}")
+        runs.append({"run": log.parent.name, "temp": float(temperatures[0]),
+                     "seed": int(seeds[0]), **found})
+    if not runs:
+        raise ExtrasError(f"{folder}: no run of {bench}")
+    return runs
+
+
+def git_commit():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f} min"
+
+
+def write_record(out, commit, results):
+    psrr, nominal = results["psrr"], results["psrr_nominal"]
+    drift, delay, inputs = results["corner_drift"], results["group_delay"], results["input_cap"]
+    views = {result["view"] for result in results.values()}
+    if len(views) != 1:
+        raise ExtrasError(f"the benches simulated different views: {sorted(views)}")
+    view = views.pop()
+    if view == "Schematic of bias":
+        view_text = ("Both biquads are simulated from their extracted layout, with capacitance only, "
+                     "and the bias block from its schematic.")
+    else:
+        view_text = ("Both biquads are simulated from their extracted layout, with capacitance only, "
+                     f"and signoff's note on the view reads \"{view}\".")
+
+    samples = psrr["runs"]
+    seeds = sorted(run["seed"] for run in samples)
+    at_50 = [run["psrr_50hz_db"] for run in samples]
+    at_1k = [run["psrr_1khz_db"] for run in samples]
+    typical = nominal["runs"][0]
+
+    by_temp = {run["temp"]: run["f3db_khz"] for run in drift["runs"]}
+    if sorted(by_temp) != [float(temp) for temp in TEMPERATURES]:
+        raise ExtrasError(f"corner drift ran at {sorted(by_temp)}, not {TEMPERATURES}")
+    cold, room, hot = by_temp[0.0], by_temp[27.0], by_temp[70.0]
+    drift_percent = 100 * (hot - cold) / room
+    spread_percent = 100 * (max(by_temp.values()) - min(by_temp.values())) / room
+
+    gd = delay["runs"][0]
+    cin = inputs["runs"][0]
+
+    lines = [
+        ".. generated by doc/extras.py (make extras); edit the script, not this file",
+        "",
+        "Datasheet records in direct mode",
+        "================================",
+        "",
+        "These figures describe the filter as an anti-alias stage and are kept outside the sign-off. "
+        "Every bench drives the macro in direct mode at mid code (code 4) through the source "
+        f"impedances and loads of benches/dut.inc, at the tt corner (1.2 V). {view_text} "
+        f"The runs were made on commit {commit} by make extras into {out}, one folder per bench, "
+        "from the decks named in benches/extras.toml.",
+        "",
+        "Supply rejection",
+        "----------------",
+        "",
+        "A 1 V AC source on vdd gives the differential output's supply gain, and the supply "
+        "rejection is the differential gain from the input at the same frequency over it, so it is "
+        f"referred to the input. The {len(samples)} mismatch samples use the fixed seeds "
+        f"{seeds[0]} to {seeds[-1]} at tt. The nominal run has no mismatch, so only the asymmetry "
+        "of the extracted layout sets it.",
+        "",
+    ]
+    lines += table(["Frequency", "Nominal (dB)", "Worst sample (dB)", "Median (dB)", "Mean (dB)"], [
+        ["50 Hz", f"{typical['psrr_50hz_db']:.1f}", f"{min(at_50):.1f}",
+         f"{statistics.median(at_50):.1f}", f"{statistics.fmean(at_50):.1f}"],
+        ["1 kHz", f"{typical['psrr_1khz_db']:.1f}", f"{min(at_1k):.1f}",
+         f"{statistics.median(at_1k):.1f}", f"{statistics.fmean(at_1k):.1f}"],
+    ])
+    lines += [
+        "Corner drift",
+        "------------",
+        "",
+        "The -3 dB frequency at mid code is taken against the gain at 20 Hz, at tt process and "
+        "supply, at each temperature.",
+        "",
+    ]
+    lines += table(["Temperature (C)", "-3 dB frequency (kHz)"],
+                   [[f"{temp:g}", f"{by_temp[float(temp)]:.4f}"] for temp in TEMPERATURES])
+    lines += [
+        f"From 0 to 70 C the corner moves by {drift_percent:+.2f}% of its value at 27 C, and "
+        f"its largest and smallest values in that range lie {spread_percent:.2f}% apart.",
+        "",
+        "Group delay",
+        "-----------",
+        "",
+        "The group delay is the derivative of the differential output's phase from an AC sweep "
+        "of 401 points from 1 Hz to 2001 Hz. Its DC value is read at 11 Hz, and its variation is "
+        "the span between its largest and smallest value from 11 Hz to 2001 Hz.",
+        "",
+    ]
+    lines += table(["Quantity", "Value (us)"], [
+        ["Group delay at DC", f"{gd['group_delay_dc_us']:.2f}"],
+        ["Group delay at 1 kHz", f"{gd['group_delay_1khz_us']:.2f}"],
+        ["Group delay at 2 kHz", f"{gd['group_delay_2khz_us']:.2f}"],
+        ["Variation, DC to 2 kHz", f"{gd['group_delay_variation_us']:.2f}"],
+    ])
+    lines += [
+        "Input capacitance",
+        "-----------------",
+        "",
+        "The capacitance is the imaginary part of the AC input admittance at 1 kHz over the "
+        "angular frequency. The differential figure is the current into inp over the voltage "
+        "between inp and inn, as a differential source sees it. The common-mode figure is the "
+        "current into both pins over their mean voltage, and is shared by the two pins.",
+        "",
+    ]
+    lines += table(["Quantity", "Value"], [
+        ["Differential input capacitance", f"{cin['cin_diff_pf']:.3f} pF"],
+        ["Common-mode input capacitance, both pins", f"{cin['cin_cm_pf']:.3f} pF"],
+        ["Common-mode input capacitance, per pin", f"{cin['cin_cm_per_pin_pf']:.3f} pF"],
+        ["Differential input resistance", f"{cin['rin_diff_mohm']:.0f} MOhm"],
+    ])
+    lines += ["Run times", "---------", "",
+              "Each bench's wall time is for one signoff sim call with the cores given to make extras.", ""]
+    lines += table(["Bench", "Runs", "Folder", "Wall time"], [
+        [name, str(len(result["runs"])), result["folder"], minutes(result["seconds"])]
+        for name, result in results.items()
+    ])
+    RECORD.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/extras", help="folder for the runs, below the project")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch samples of the supply rejection")
+    parser.add_argument("--cores", type=int, default=2)
+    options = parser.parse_args(argv)
+    if options.samples < 2:
+        parser.error("at least two samples are needed")
+
+    plan = {
+        "psrr_nominal": ("psrr", ()),
+        "psrr": ("psrr", ("--samples", str(options.samples))),
+        "corner_drift": ("corner_drift", ("--at", "temp=" + ",".join(map(str, TEMPERATURES)))),
+        "group_delay": ("group_delay", ()),
+        "input_cap": ("input_cap", ()),
+    }
+    results = {}
+    try:
+        for name, (bench, extra) in plan.items():
+            folder = f"{options.out}/{name}"
+            seconds, view = simulate(bench, folder, options.cores, *extra)
+            runs = read_runs(folder, bench)
+            print(f"{name}: {len(runs)} runs in {seconds:.0f} s", flush=True)
+            results[name] = {"folder": folder, "seconds": seconds, "view": view, "runs": runs}
+        if len(results["psrr"]["runs"]) != options.samples:
+            raise ExtrasError(f"psrr ran {len(results['psrr']['runs'])} samples, not {options.samples}")
+        if len(results["psrr_nominal"]["runs"]) != 1:
+            raise ExtrasError("the nominal psrr run is not one run")
+        write_record(options.out, git_commit(), results)
+    except (ExtrasError, OSError) as error:
+        print(f"extras: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {RECORD.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -150,6 +150,7 @@ their absence stops the set-up with a message).
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
 | `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8) |
 | `make sweeps` | the model bench at each corner, then THD against amplitude and the offset distribution on the model, and three THD points on the transistor filter; writes `build/sweeps/` and `doc/sweeps.rst` (not in CI) |
+| `make extras` | supply rejection over 30 mismatch samples, the corner's drift over temperature, group delay and input capacitance on the whole filter at tt, outside the sign-off, each through `signoff sim` into `build/extras`; writes `doc/extras.rst`, which gives the time of each bench |
 | `make couplings` | ranks biquad1's asymmetric couplings by the differential current that the common-mode voltage across them injects at 5 kHz, from the block bench at tt on the extracted layout (not in CI) |
 | `make datasheet RUN=... LABEL=...` | writes the README's results, the tables of `doc/datasheet.rst` and its plots from one sign-off run and the sweeps |
 
@@ -171,9 +172,9 @@ side by side and `signoff/natsym.toml` after them.
 | `flow/` | the OpenROAD flow of the sequencer: design configuration, SDC, scripts and the reader of its timing and route reports |
 | `model/` | the Verilog-A transconductor model, the model filter, and the model bench, fit and sweeps |
 | `layout/` | `biquads.tcl`, the Magic script that draws the biquads from the transconductor procedures of `transconductor.tcl`, its GDS post-processing and plot, the capacitance symmetry (`capsym.py`), the common-mode coupling analysis (`couplings.py`, `make couplings`), the kit's rules measured on the GDS (`rules.py`), the centroid of the input pair quads (`centroid.py`) and the cells' shapes without a mirror partner (`mirror_xor.py`) |
-| `benches/` | ngspice testbenches, one per bench of the sign-off, and the readers of their noise shares and inner nets |
+| `benches/` | ngspice testbenches, one per bench of the sign-off, the readers of their noise shares and inner nets, and the datasheet's extra benches with their configuration (`extras.toml`, run by `make extras`) |
 | `signoff/` | the sign-off configurations (the whole filter, biquad1 alone and biquad2 alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the passive crossings and `crossings.py`, run by `make crossings` |
 | `tools/` | `setup.sh`, which installs what the build and the tests use, and `typical.py`, which runs the benches of `make typical` side by side |
 | `tests/` | the tests of the project's own measurement, fitting and logic code; `tests/faults/` holds the planted faults |
-| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of the biquads, and the crossings and sweeps records |
+| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of the biquads, and the crossings, sweeps and extras records |
