@@ -57,8 +57,5 @@ def test_macro_ports_lead_the_symbol_list():
     assert ports == PORTS[:len(ports)]
 
 
-# spice/natsym.spice gets front_en and chop with the front stage; this case
-# then passes, and strict makes it fail until the marker is removed
-@pytest.mark.xfail(strict=True, reason="natsym has no front_en and chop ports yet")
 def test_instance_port_order_is_the_macro(instance_ports):
     assert instance_ports[1:-1] == subckt_ports()
