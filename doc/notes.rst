@@ -541,7 +541,95 @@ block (1.3 nA in the front line, 1.5 nA in the new logic, and about 1 nA of
 gate current from vbp_front held at vdd into the tails). A PMOS cut above every
 front tail unit, driven by fonb, and stacked pull-downs in the two receivers
 whose outputs are high in power-down brought the bench to 69.5 nA, 6.5 nA
-above the filter alone, against the front stage's 5 nA. This is still open.
+above the filter alone, against the front stage's 5 nA.
+
+The remaining paths were found from each device's terminal currents in an
+operating point of the bias block and the front stage alone at fast, with
+bias_en low, short high and a separate supply on the front stage (a scratch
+deck, schematic). The pull-up that held vbp_front at vdd carried 2.5 nA: 1.0 nA
+through the line's off cut and its sinks, and the rest as gate current of the
+tails, whose drains the off sinks pull to within 0.1 V of vss. In the logic,
+every gate whose output is high in power-down with a single off NMOS below it
+drew about 0.33 nA (chb_nand and hold_nand in direct mode, rx_fe2, fon_nand
+and the hold inverter in front mode). The bypass NMOS, on in direct mode, took
+0.33 nA each of gate current from byp.
+
+Every NAND of the front logic got a third NMOS in its stack on the input that
+is low in power-down, and rx_fe2 and the hold inverter became stacked
+receivers. vbp_front is now pulled low when the stage is off, so the tails are
+on behind their cuts and carry no gate current. Three pull-downs were tried,
+each with the logic change, in ``powerdown`` at fast (extracted biquads) and
+``front_block`` at fast (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down of vbp_front
+     - Direct mode
+     - Front mode
+     - gain_chopped at fast
+   * - none (pull-up to vdd, before)
+     - 69.52 nA
+     - not run
+     - 8.0778
+   * - one NMOS 0.15/0.13 um, gate fonb
+     - 67.09 nA
+     - not run
+     - 8.0805
+   * - two such NMOS stacked
+     - 67.10 nA
+     - 66.91 nA
+     - 8.0792
+   * - PMOS 0.15/1 um to vss, gate fon
+     - 67.05 nA
+     - 66.85 nA
+     - 8.0785
+
+The NMOS pull-downs leak into the line while the stage is on and raise the
+tail current at fast. The PMOS has its gate above its source while the stage
+is on and leaks far less. When off it leaves vbp_front at about 64 mV in the
+scratch deck, 10 mV above the tails' drains. It is the design. The front stage
+now adds 4.1 nA in direct mode and 3.9 nA in front mode to the 62.99 nA of the
+filter alone. What is left is mostly in the stage
+itself (about 1.9 nA in the scratch deck: 0.37 nA through each tail cut and
+0.48 nA of junction current at each tail's drain and source), plus the bypass
+gates in direct mode. The bypass could be opened in power-down with o_p and o_n
+held at vcm in both modes, but that changes what the macro's input sees in
+power-down and was not done.
+
+``front_block`` after the change (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_chopped
+     - gain_static
+     - raw_offset_mv
+     - power_uw
+   * - tt
+     - 7.985
+     - 8.062
+     - 0.000
+     - 5.521
+   * - slow
+     - 8.003
+     - 8.092
+     - 0.000
+     - 4.013
+   * - fast
+     - 8.079
+     - 8.165
+     - 0.000
+     - 8.465
+
+These match the figures before the change (the previous bias block, rerun at
+tt and fast) to the third decimal, except power at fast, which rose from
+8.460 uW. Most of that is in the bias
+current with the front line off (direct mode), which the bench subtracts and
+which fell by 2.7 nA with the leakage. The front stage's own supply rose by
+1.6 nW (0.02%), and the raw offset is zero without mismatch. Noise and
+offset over mismatch samples were not rerun.
 
 A parameter named like a subcircuit
 -----------------------------------

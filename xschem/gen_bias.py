@@ -271,11 +271,13 @@ for net, c in [("shorten", "30f"), ("precharge", "30f"), ("bias_good", "10f"),
 newrow()
 
 # front stage, placed last so that the devices above keep their places
-def nand(name, a, b, y, why_p="L 1u: low leakage"):
+def nand(name, a, b, y, low, why_p="L 1u: low leakage"):
     mos("p", f"M{name}_pa", y, a, "vdd", "vdd", "0.15u", "1u", why_p)
     mos("p", f"M{name}_pb", y, b, "vdd", "vdd", "0.15u", "1u", why_p)
     mos("n", f"M{name}_na", y, a, f"{name}_x", "vss", "0.15u", "0.13u", "stacked, leaks little")
-    mos("n", f"M{name}_nb", f"{name}_x", b, "vss", "vss", "0.15u", "0.13u", "stacked, leaks little")
+    mos("n", f"M{name}_nb", f"{name}_x", b, f"{name}_y", "vss", "0.15u", "0.13u", "stacked, leaks little")
+    mos("n", f"M{name}_nc", f"{name}_y", low, "vss", "vss", "0.15u", "0.13u",
+        "repeats the input that is low in power-down: two devices off")
 
 
 def front_tail_unit(prefix, drain, gate, why):
@@ -287,33 +289,37 @@ def front_tail_unit(prefix, drain, gate, why):
     unit_mos("p", f"M{prefix}", drain, gate, f"{prefix}_r{FRONT_TAIL_SEGMENTS}", "vdd", FRONT_TAIL_UNIT, 1, why)
 
 
-def stacked_rx(name, a, y):
-    mos("p", f"M{name}_p", y, a, "vdd", "vdd", "0.15u", "1u", "L 1u: dvdd may sit 0.1 V low")
+def stacked_rx(name, a, y, why_p="L 1u: dvdd may sit 0.1 V low"):
+    mos("p", f"M{name}_p", y, a, "vdd", "vdd", "0.15u", "1u", why_p)
     mos("n", f"M{name}_n", y, a, f"{name}_x", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
     mos("n", f"M{name}_n2", f"{name}_x", a, "vss", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
 
 
 # front stage receivers: byp is high in direct mode, bypb is front_en on vdd
 stacked_rx("rx_fe1", "front_en", "byp")
-inv("rx_fe2", "byp", "bypb")
+stacked_rx("rx_fe2", "byp", "bypb", why_p="L 1u: low leakage")
 stacked_rx("rx_ch1", "chop", "chop_b")
 inv("rx_ch2", "chop_b", "chop_rx")
 newrow()
 
 # fon = bias_en AND front_en; chopper phases only while fon; hold = front mode AND shorten
-nand("fon_nand", "en", "bypb", "fonb")
+nand("fon_nand", "en", "bypb", "fonb", "en")
 inv("fon", "fonb", "fon")
-nand("cha_nand", "chop_rx", "fon", "chab")
+nand("cha_nand", "chop_rx", "fon", "chab", "fon")
 inv("cha", "chab", "cha")
-nand("chb_nand", "chop_b", "fon", "chbb")
+nand("chb_nand", "chop_b", "fon", "chbb", "fon")
 inv("chb", "chbb", "chb")
-nand("hold_nand", "bypb", "shorten", "holdb")
-inv("hold", "holdb", "hold")
+nand("hold_nand", "bypb", "shorten", "holdb", "bypb")
+stacked_rx("hold", "holdb", "hold", why_p="L 1u: low leakage")
 newrow()
 
 # front line, on only while fon
 front_tail_unit("tail_ref_front", "vbp_front", "vbp_front", "diode copy of the front tail unit")
-mos("p", "Mline_off_p_front", "vbp_front", "fon", "vdd", "vdd", "0.5u", "1u", "pulls vbp to vdd when off")
+# vbp_front goes low when off rather than to vdd, because the tail cuts already
+# stop the current and a gate at vdd over drains near vss leaks. A pmos does
+# it, since an off nmos here leaked enough into the line at fast to move the
+# gain, while the pmos has its gate above its source when the stage is on.
+mos("p", "Mline_off_p_front", "vss", "fon", "vbp_front", "vdd", "0.15u", "1u", "pulls vbp low when off")
 mos("n", "Mline_cut_front", "vbp_front", "fon", "sink_frontc", "vss", "1u", "0.13u",
     "nmos: vbp is too low at slow for a pmos switch")
 mos("n", "Mline_casc_front", "sink_frontc", "ncas", "sink_front", "vss", f"{FRONT_LINE_UNITS * 0.5}u", "2u",
