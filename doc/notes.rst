@@ -631,6 +631,44 @@ which fell by 2.7 nA with the leakage. The front stage's own supply rose by
 1.6 nW (0.02%), and the raw offset is zero without mismatch. Noise and
 offset over mismatch samples were not rerun.
 
+Front stage common-mode loop
+----------------------------
+
+The front stage's CMFB loop was first checked only in a scratch deck with the
+first sizes at tt, which gave 22.9 dB of loop gain, a 200 kHz crossover and
+91 degrees. The ``stability`` bench now measures it in front mode in place, on
+o_p and o_n with the choppers static at phase 0, in the same way as the
+filter's loops. In place, with the final sizes and biquad1's extracted input
+as its load, the crossover is about twice the scratch figure and the margin
+well below it, though above the 45 degrees of the row. The cause of the
+difference was not looked into. ``stability`` with ``--at front_mode=1``
+(extracted biquads, schematic front stage and bias block) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at DC
+     - Crossover
+     - Phase margin
+   * - tt
+     - 24.1 dB
+     - 402 kHz
+     - 56.0 deg
+   * - slow
+     - 24.8 dB
+     - 380 kHz
+     - 55.6 deg
+   * - fast
+     - 23.3 dB
+     - 439 kHz
+     - 57.0 deg
+
+The loop gain stays below -3 dB from its crossover to 100 MHz at tt, so the
+first crossing is the only one. In front mode this loop sets the least margin
+that the bench prints. The filter's loops at x1 to x4 keep 84 to 90 degrees
+in front mode.
+
 A parameter named like a subcircuit
 -----------------------------------
 
