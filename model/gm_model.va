@@ -16,9 +16,10 @@ module gm_model(inp, inn, outp, outn, vcm);
     parameter real tau_in = 0 from [0:inf);
     parameter real cout = 0 from [0:inf);
 
-    // large signal: i = gm vlin tanh(u + cubic u^3), u = v / vlin
+    // large signal: i = gm vlin tanh(u + cubic u^3 + quintic u^5), u = v / vlin
     parameter real vlin = 0.16 from (0:inf);
     parameter real cubic = 0 from [0:inf);
+    parameter real quintic = 0 from [0:inf);
 
     // input-referred offset and noise (white in V^2/Hz, flicker in V^2 at 1 Hz)
     (* type="instance" *) parameter real voffset = 0;
@@ -40,7 +41,7 @@ module gm_model(inp, inn, outp, outn, vcm);
         // transfer law
         vd = V(inp, inn) + voffset + V(noise_in);
         u = vd / vlin;
-        id = gm * vlin * tanh(u + cubic * u * u * u);
+        id = gm * vlin * tanh(u + cubic * u * u * u + quintic * u * u * u * u * u);
 
         // excess phase as one pole
         I(lagged) <+ V(lagged) - scale * id;

@@ -40,6 +40,11 @@ WORKERS = 4
 SPOT_HZ = 5000.0
 LOW_HZ = 10.0
 
+# the large-signal law is fitted over twice the full-scale peak (160 mVpp
+# differential at the filter input), since up to the corner no cell input
+# swings more than 4% above the filter input
+FIT_SPAN = 0.16
+
 # ngspice output that voids a run; an operating point that falls back to a
 # transient one is refused too, since its solution is not to be trusted
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -323,13 +328,14 @@ def cell_parameters(folder, log):
         raise BenchError(f"{folder}: implausible small-signal values gm={gm:g} gcm={gcm:g} cin={cin:g} cout={cout:g}")
 
     transfer = table(folder / "transfer.txt", 3)
-    law = model_fit.fit_transfer(transfer[:, 1], transfer[:, 2], gm)
+    law = model_fit.fit_transfer(transfer[:, 1], transfer[:, 2], gm, FIT_SPAN)
     noise = table(folder / "noise.txt", 2)
     densities = model_fit.fit_noise(noise[:, 0], noise[:, 1])
     return {
         "gm": (gm, "S"), "gout": (gout, "S"), "gcm": (gcm, "S"), "tau": (tau, "s"),
         "gin": (gin, "S"), "cin": (cin, "F"), "tau_in": (tau_in, "s"), "cout": (cout, "F"),
-        "vlin": (law["vlin"], "V"), "cubic": (law["cubic"], ""), "transfer_rms": (law["rms_pct"], "%"),
+        "vlin": (law["vlin"], "V"), "cubic": (law["cubic"], ""),
+        "quintic": (law["quintic"], ""), "transfer_rms": (law["rms_pct"], "%"),
         "voffset_systematic": (echoed(log, "op_iod") / gm, "V"),
         "white": (densities["white"], "V^2/Hz"), "flicker": (densities["flicker"], "V^2"),
     }
@@ -398,6 +404,7 @@ def write_parameters_spice(path, cells, nodes, couplings):
                      f"gcm={values['gcm']:.6e} tau={values['tau']:.6e} gin={values['gin']:.6e} cin={values['cin']:.6e} "
                      f"tau_in={values['tau_in']:.6e} "
                      f"cout={values['cout']:.6e} vlin={values['vlin']:.6e} cubic={values['cubic']:.6e} "
+                     f"quintic={values['quintic']:.6e} "
                      f"white={values['white']:.6e} flicker={values['flicker']:.6e}")
     for node, figures in nodes.items():
         lines.append(f".param c_{node}={figures['mim'] + figures['wire']:.6e}")
@@ -536,6 +543,7 @@ def main():
         print(f"cout_{variant}_pf = {values['cout'] * 1e12:.4g}")
         print(f"vlin_{variant}_mv = {values['vlin'] * 1e3:.4g}")
         print(f"cubic_{variant} = {values['cubic']:.4g}")
+        print(f"quintic_{variant} = {values['quintic']:.4g}")
         print(f"transfer_rms_{variant}_pct = {values['transfer_rms']:.3g}")
         print(f"offset_sigma_{variant}_mv = {values['voffset_sigma'] * 1e3:.4g}")
         print(f"offset_mean_{variant}_mv = {values['voffset_mean'] * 1e3:.4g}")

@@ -24,21 +24,25 @@ def _vectors(*arrays, least=2):
     return result
 
 
-def transfer_law(volts, gm, vlin, cubic):
+def transfer_law(volts, gm, vlin, cubic, quintic=0.0):
     u = np.asarray(volts) / vlin
-    return gm * vlin * np.tanh(u + cubic * u ** 3)
+    return gm * vlin * np.tanh(u + cubic * u ** 3 + quintic * u ** 5)
 
 
-def fit_transfer(volts, amperes, gm, span=0.4):
-    """Fits vlin and cubic of i = gm vlin tanh(u + cubic u^3), u = v / vlin, with the
-    small-signal gm held, over |v| <= span. Returns vlin, cubic and the rms error
-    in percent of the largest current."""
+def fit_transfer(volts, amperes, gm, span):
+    """Fits vlin, cubic and quintic of i = gm vlin tanh(u + cubic u^3 + quintic u^5),
+    u = v / vlin, with the small-signal gm held, by least squares over |v| <= span.
+    Returns the three and the rms error in percent of the largest current there."""
     volts, amperes = _vectors(volts, amperes, least=8)
     if gm <= 0:
         raise FitError(f"gm must be positive, got {gm}")
+    if span <= 0:
+        raise FitError(f"span must be positive, got {span}")
     inside = np.abs(volts) <= span
-    if inside.sum() < 8 or volts[inside].min() > -span / 2 or volts[inside].max() < span / 2:
-        raise FitError(f"the sweep does not cover +-{span / 2} V")
+    # the measured input falls a little short of the swept source, so the
+    # sweep only has to reach 95% of the span
+    if inside.sum() < 8 or volts.min() > -0.95 * span or volts.max() < 0.95 * span:
+        raise FitError(f"the sweep does not cover +-{span:g} V")
     volts, amperes = volts[inside], amperes[inside]
     if np.any(np.diff(volts) <= 0):
         raise FitError("the sweep is not increasing")
@@ -46,17 +50,19 @@ def fit_transfer(volts, amperes, gm, span=0.4):
         raise FitError("the current does not follow the input")
 
     # in units of the largest current, which keeps the solver's tolerances
-    # meaningful for nanoamperes; the start is the saturation current over gm
+    # meaningful for nanoamperes; the start is the largest current over gm.
+    # cubic and quintic stay positive, so the law stays monotonic
     size = np.max(np.abs(amperes))
-    start = (size / gm, 0.1)
+    start = (size / gm, 0.1, 0.0)
     try:
-        (vlin, cubic), _ = curve_fit(lambda v, vl, c: transfer_law(v, gm / size, vl, c), volts, amperes / size,
-                                     p0=start, bounds=([1e-3, 0.0], [10.0, 10.0]), maxfev=20000)
+        (vlin, cubic, quintic), _ = curve_fit(lambda v, vl, c3, c5: transfer_law(v, gm / size, vl, c3, c5),
+                                              volts, amperes / size, p0=start,
+                                              bounds=([1e-3, 0.0, 0.0], [10.0, 10.0, 100.0]), maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"transfer fit failed: {error}") from None
-    error = transfer_law(volts, gm, vlin, cubic) - amperes
+    error = transfer_law(volts, gm, vlin, cubic, quintic) - amperes
     rms_pct = 100 * math.sqrt(np.mean(error ** 2)) / size
-    return {"vlin": float(vlin), "cubic": float(cubic), "rms_pct": float(rms_pct)}
+    return {"vlin": float(vlin), "cubic": float(cubic), "quintic": float(quintic), "rms_pct": float(rms_pct)}
 
 
 def fit_noise(frequency, density):

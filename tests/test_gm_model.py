@@ -14,7 +14,7 @@ import model_fit  # noqa: E402
 OSDI = ROOT / "build" / "model" / "gm_model.osdi"
 
 PARAMETERS = dict(gm=1.4e-6, gout=8e-9, gcm=3e-7, tau=7e-7, gin=2e-9, cin=1.8e-12, tau_in=5e-7, cout=1.2e-13,
-                  vlin=0.16, cubic=0.23, white=4e-14, flicker=2e-12)
+                  vlin=0.16, cubic=0.23, quintic=0.05, white=4e-14, flicker=2e-12)
 
 DECK = """\
 * one gm_model cell, outputs held at vcm
@@ -105,7 +105,8 @@ def test_output_admittances(cell):
 
 def test_transfer_law_and_offset(cell):
     volts, amperes = cell["transfer"][:, 0], cell["transfer"][:, 1]
-    expected = model_fit.transfer_law(volts + 1e-3, PARAMETERS["gm"], PARAMETERS["vlin"], PARAMETERS["cubic"])
+    expected = model_fit.transfer_law(volts + 1e-3, PARAMETERS["gm"], PARAMETERS["vlin"], PARAMETERS["cubic"],
+                                       PARAMETERS["quintic"])
     assert amperes == pytest.approx(expected, rel=1e-6, abs=1e-15)
     assert np.interp(0.0, amperes, volts) == pytest.approx(-1e-3, abs=1e-6)
 

@@ -155,7 +155,7 @@ def test_command_without_its_environment_fails():
 def test_parameters_spice_from_json(tmp_path):
     cell = {name: {"value": value, "unit": ""} for name, value in
             dict(gm=1.4e-6, gout=8e-9, gcm=3e-7, tau=7e-7, gin=2e-9, cin=1.8e-12, tau_in=5e-7, cout=1.2e-13,
-                 vlin=0.16, cubic=0.23, white=4e-14, flicker=2e-12).items()}
+                 vlin=0.16, cubic=0.23, quintic=0.05, white=4e-14, flicker=2e-12).items()}
     data = {"cells": {f"gm_{variant}": cell for variant in model_bench.VARIANTS},
             "nodes": {node: {"mim": {"value": 40e-12}, "wire": {"value": 1e-12}}
                       for node in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n")},

@@ -11,32 +11,69 @@ import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
 GM = 1.4e-6
+SPAN = 0.16
 
 
-def sweep(vlin=0.16, cubic=0.23, gm=GM):
+def sweep(vlin=0.16, cubic=0.23, quintic=0.0, gm=GM):
     volts = np.linspace(-0.4, 0.4, 161)
-    return volts, model_fit.transfer_law(volts, gm, vlin, cubic)
+    return volts, model_fit.transfer_law(volts, gm, vlin, cubic, quintic)
 
 
-@pytest.mark.parametrize("vlin, cubic", [(0.16, 0.23), (0.08, 0.23), (0.16, 0.0), (0.3, 0.5)])
-def test_transfer_known_law(vlin, cubic):
-    result = model_fit.fit_transfer(*sweep(vlin, cubic), GM)
+@pytest.mark.parametrize("vlin, cubic, quintic", [(0.16, 0.23, 0.0), (0.155, 0.20, 0.05), (0.08, 0.23, 0.1),
+                                                  (0.15, 0.0, 0.3), (0.2, 0.1, 1.0)])
+def test_transfer_known_law(vlin, cubic, quintic):
+    result = model_fit.fit_transfer(*sweep(vlin, cubic, quintic), GM, SPAN)
     assert result["vlin"] == pytest.approx(vlin, rel=1e-4)
     assert result["cubic"] == pytest.approx(cubic, abs=1e-4)
+    assert result["quintic"] == pytest.approx(quintic, abs=1e-4)
     assert result["rms_pct"] < 1e-3
 
 
-def test_transfer_plain_tanh_misfit_is_reported():
+def test_transfer_law_small_signal():
+    volts = np.array([-1e-6, 1e-6])
+    assert np.diff(model_fit.transfer_law(volts, GM, 0.15, 0.2, 0.05))[0] / 2e-6 == pytest.approx(GM, rel=1e-9)
+
+
+def test_transfer_law_third_order():
+    # tanh(u + c u^3) = u + (c - 1/3) u^3 + O(u^5)
+    volts = np.array([1e-3])
+    bend = model_fit.transfer_law(volts, GM, 0.15, 0.2, 0.05)[0] / (GM * volts[0]) - 1
+    assert bend == pytest.approx((0.2 - 1 / 3) * (1e-3 / 0.15) ** 2, rel=1e-3)
+
+
+def test_transfer_fit_ignores_points_beyond_the_span():
+    volts, amperes = sweep(0.155, 0.20, 0.05)
+    outside = np.abs(volts) > SPAN + 1e-9
+    amperes[outside] = np.sign(volts[outside]) * 3e-7
+    result = model_fit.fit_transfer(volts, amperes, GM, SPAN)
+    assert result["vlin"] == pytest.approx(0.155, rel=1e-4)
+    assert result["cubic"] == pytest.approx(0.20, abs=1e-4)
+    assert result["quintic"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_transfer_fit_matches_a_cubic_bend():
+    # a pure third-order transfer, i = gm v (1 - a3 v^2), is matched by the
+    # law's own third order to within the fit error
+    volts = np.linspace(-0.2, 0.2, 81)
+    amperes = GM * volts * (1 - 5.0 * volts ** 2)
+    result = model_fit.fit_transfer(volts, amperes, GM, SPAN)
+    bend = (result["cubic"] - 1 / 3) / result["vlin"] ** 2
+    assert bend == pytest.approx(-5.0, rel=0.05)
+    assert result["rms_pct"] < 0.5
+
+
+def test_transfer_even_bend_misfit_is_reported():
     volts = np.linspace(-0.4, 0.4, 161)
-    amperes = 2.2e-7 * np.clip(volts / 0.16, -1, 1)
-    assert model_fit.fit_transfer(volts, amperes, 2.2e-7 / 0.16)["rms_pct"] > 1
+    amperes = GM * volts * (1 + 2 * volts)
+    assert model_fit.fit_transfer(volts, amperes, GM, SPAN)["rms_pct"] > 5
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "reversed", "inverted", "narrow", "lengths"])
+@pytest.mark.parametrize("garble", ["nan", "short", "reversed", "inverted", "narrow", "lengths", "span"])
 def test_transfer_garbled_input_fails(garble):
     volts, amperes = sweep()
+    span = SPAN
     if garble == "nan":
-        amperes[40] = np.nan
+        amperes[70] = np.nan
     elif garble == "short":
         volts, amperes = volts[:3], amperes[:3]
     elif garble == "reversed":
@@ -44,11 +81,13 @@ def test_transfer_garbled_input_fails(garble):
     elif garble == "inverted":
         amperes = -amperes
     elif garble == "narrow":
-        volts = volts / 10
+        volts = volts / 4
     elif garble == "lengths":
         amperes = amperes[:-1]
+    elif garble == "span":
+        span = 0.0
     with pytest.raises(FitError):
-        model_fit.fit_transfer(volts, amperes, GM)
+        model_fit.fit_transfer(volts, amperes, GM, span)
 
 
 def test_noise_known_densities():
