@@ -269,12 +269,27 @@ capacitance, and the couplings are capacitors between the nets, which gave
 Model distortion reads low against the transistors
 --------------------------------------------------
 
-The model's law is fitted to each cell's DC transfer curve, and at typical
-and full scale it gives 0.98% THD where one transient of the transistor filter
-with the extracted biquad1 gave 1.16% (``make sweeps``, which repeats that
-check at three amplitudes). The DC law does not carry the nonlinearity of the
-gate and junction capacitances or of the CMFB loads. THD from the model is
-therefore quoted beside the transistor points, and no row depends on it.
+The model's law was first i = gm vlin tanh(u + cubic u^3), fitted to each
+cell's DC transfer curve over +-400 mV. At typical it gave 0.207%, 1.01% and
+6.14% THD at 80, 160 and 320 mVpp, where the transistor filter with both
+biquads extracted gave 0.276%, 1.19% and 6.08% (``make sweeps`` on 8b2cf83).
+The flat ends of the curve outweighed its bend in the fit, and two parameters
+could not follow both, so the law bent too little below full scale. A 40 mV
+peak sine through gm_1u26's DC transfer at typical has 0.221% THD, and only
+0.178% through the fitted law (the transfer curve of the ``model`` bench at
+tt on 15632d2, evaluated in Python).
+
+The law now has a fifth-order term, i = gm vlin tanh(u + cubic u^3 +
+quintic u^5), and is fitted over +-160 mV, twice the full-scale peak. Up to
+the corner no cell input swings more than 4% above the filter input (an AC
+run of the model filter with the parameters of the ``model`` bench at tt on
+15632d2). The same sine gives 0.222% through the new law. The model
+filter's THD is now 1% to 7% below the transistor filter's at every corner
+and at 80, 160 and 320 mVpp, and at most 5% below it at 80 and 160 mVpp
+(``make sweeps`` on 0a513f6, *Sweeps on the model*). The nonlinear gate and
+junction capacitances and the CMFB loads, which the DC law leaves out, are
+therefore a small part of the distortion at 1 kHz. THD from the model is
+still quoted beside the transistor points, and no row depends on it.
 
 Planted damping fault first described wrongly
 ---------------------------------------------
