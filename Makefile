@@ -6,10 +6,10 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings extras clean
+.PHONY: all setup netlist rtl logic flow flow_plot layout model plot test typical signoff crossings sweeps datasheet couplings extras front_offset clean
 
 # widest and longest first, since make typical starts the first that fits
-BENCHES := model mismatch wakeup startup flow noise restart powerdown response trim cmrr stability capsym logic
+BENCHES := model mismatch front_offset front_wakeup wakeup startup flow noise restart powerdown response trim front_trim cmrr stability front_block capsym logic
 CORES ?= $(shell nproc)
 OUT ?= build/signoff/natsym.sim
 
@@ -31,6 +31,13 @@ typical: setup netlist rtl layout model
 # the whole sign-off, every corner and the mismatch samples
 signoff: setup netlist rtl layout model
 	signoff run signoff/natsym.toml
+
+# the front-mode offset bench over 30 chopped samples at typical, where the
+# sign-off runs four; writes doc/front_offset.rst with every sample, failed
+# ones included
+FRONT_OFFSET_CORES ?= 2
+front_offset: setup netlist rtl layout model
+	$(PYTHON) tools/front_offset.py --cores $(FRONT_OFFSET_CORES)
 
 # every bench of the whole filter at the crossings of the specification's
 # ranges, outside the sign-off; writes doc/crossings.rst

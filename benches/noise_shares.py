@@ -12,7 +12,7 @@ import capsym  # noqa: E402
 LINE = re.compile(r"^([io]noise_total)(?:_(.+?))?\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CLOSURE = 0.01
 
-ROLES = ("pair", "deg", "tail_mos", "tail_res", "load_mos", "load_res", "cmfb", "other")
+ROLES = ("pair", "deg", "tail_mos", "tail_res", "load_mos", "load_res", "cmfb", "front", "other")
 FLICKER = re.compile(r"(flicker|1/f noise|1overf)$")
 
 # schematic view: the transconductor's devices by instance name
@@ -26,7 +26,13 @@ CELL_ROLES = (
     ("cmfb", re.compile(r"^x[mr]dda_")),
 )
 TRANSCONDUCTOR = "gm_cell"
-OTHER_CELLS = {"node_short", "integrator_cap", "bias", "front"}
+OTHER_CELLS = {"node_short", "integrator_cap", "bias"}
+
+# the front stage's devices between its two choppers, whose flicker noise and
+# offset chopping moves to 16.384 kHz; every other device of the stage sits at
+# a chopper's outer side or after the output chopper
+FRONT = "front"
+FRONT_CHOPPED = re.compile(r"^x(mpair_|mtail_|rtail_|mcut_[ab]$|rs_|msinkc?_|rsinkc?_)")
 
 # extracted view: a flat block keeps the transconductors' inner nets as
 # labelled in the layout (xgin_xcore_ts_p) and renumbers every device
@@ -302,6 +308,8 @@ def role_of(netlist, term):
         return "other", "schematic", block
     if OTHER_CELLS & set(names):
         return "other", "schematic", block
+    if parent.name == FRONT:
+        return "front", "schematic", block
     if parent.name == TRANSCONDUCTOR:
         for role, pattern in CELL_ROLES:
             if pattern.match(device):
@@ -322,6 +330,7 @@ def shares(total, input_total, terms, netlist):
     views = {"schematic": 0.0, "extracted": 0.0}
     blocks = {}
     flicker = 0.0
+    chopped = {}
     for name, value in terms:
         role, view, block = role_of(netlist, name)
         power = value * value
@@ -329,6 +338,8 @@ def shares(total, input_total, terms, netlist):
         blocks.setdefault(block, set()).add(view)
         if FLICKER.search(name):
             flicker += power
+            if role == "front" and FRONT_CHOPPED.match(locate(netlist, name)[1]):
+                chopped[name] = power
         else:
             white[role] += power
     summed = sum(white.values()) + flicker
@@ -339,7 +350,11 @@ def shares(total, input_total, terms, netlist):
     result["flicker_uvrms"] = 1e6 * input_total * (flicker / (total * total)) ** 0.5
     for view, power in views.items():
         result[f"{view}_view_pct"] = 100.0 * power / (total * total)
-    return result, blocks
+    removed = sum(chopped.values())
+    result["front_noise_uvrms"] = 1e6 * input_total * ((total * total - removed) / (total * total)) ** 0.5
+    result["front_flicker_removed_uvrms"] = 1e6 * input_total * (removed / (total * total)) ** 0.5
+    result["front_flicker_removed_terms"] = len(chopped)
+    return result, blocks, sorted(chopped)
 
 
 def describe(blocks):
@@ -352,19 +367,48 @@ def describe(blocks):
     return lines
 
 
+def front_mode(deck):
+    """Whether the run's deck selects front mode; the last definition of the
+    parameter wins, as in ngspice."""
+    mode = None
+    for _, line in capsym.logical_lines(Path(deck)):
+        words = line.lower().split()
+        if not words or words[0] != ".param":
+            continue
+        for word in re.findall(r"(\w+)\s*=\s*([^\s]+)", " ".join(words[1:])):
+            if word[0] == "front_mode":
+                mode = word[1]
+    if mode is None:
+        return False
+    return float(mode) != 0
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     terms_path = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_terms.txt")
     deck = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(terms_path), "run.sp")
     try:
-        result, blocks = shares(*read_terms(terms_path), read_netlist(deck))
+        result, blocks, removed = shares(*read_terms(terms_path), read_netlist(deck))
+        front = front_mode(deck)
     except (OSError, ValueError, capsym.NetlistError) as error:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1
     for line in describe(blocks):
         print(line)
+    front_figures = {name for name in result if name.startswith("front_") and name != "front_share_pct"}
     for name, value in result.items():
-        print(f"{name} = {value:.2f}")
+        if name in front_figures and not front:
+            continue
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    if front:
+        # ngspice has no periodic noise analysis, so the chopped figure is an
+        # estimate: every white term is kept and the flicker terms of the
+        # devices between the choppers are removed
+        print("front_noise_uvrms is an estimate from .noise with the choppers static; "
+              f"noise_uvrms is the unchopped figure; removed flicker terms: {' '.join(removed) or 'none'}")
+        if not removed:
+            print("noise_shares: front mode, but no flicker term of the front stage was found", file=sys.stderr)
+            return 1
     return 0
 
 

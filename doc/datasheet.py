@@ -24,6 +24,7 @@ CORNERS = ["tt", "slow", "fast"]
 # the view that each bench simulates
 MIXED = "transistors, both biquads extracted"
 VIEWS = {
+    "front_block": "front stage and bias, schematic",
     "capsym": "biquad1 extracted",
     "model": "model against transistors, both biquads extracted",
     "logic": "RTL in Icarus, no corner",
@@ -81,13 +82,17 @@ def list_table(header, rows, widths=None):
     return lines
 
 
-def rows_table(config, run):
+def front_row(spec):
+    return spec["name"].startswith("front_")
+
+
+def rows_table(config, run, keep=lambda spec: True):
     by_row = {}
     for entry in values(run):
         by_row.setdefault(entry["row"], []).append(entry)
     status = statuses(run)
     rows = []
-    for spec in specs(config):
+    for spec in filter(keep, specs(config)):
         bench = spec["figure"].split(".")[0]
         entries = by_row.get(spec["name"], [])
         cells = [figure_cell(entries, corner) for corner in CORNERS]
@@ -106,12 +111,14 @@ def rows_table(config, run):
 
 
 def run_log(run, bench, corner):
-    path = run / "spec" / bench / corner / "run.log"
+    """Figures that a run printed, its post script's included."""
+    folder = run / "spec" / bench / corner
     found = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    for path in [folder / "run.log"] + [folder / "post.log"] * (folder / "post.log").exists():
+        for line in path.read_text().splitlines():
+            match = re.match(r"\s*(\w+)\s*=\s*(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
     return found
 
 
@@ -149,6 +156,27 @@ def wakeup_table(run):
     return list_table(["Wake-up, 80 mV DC input", "tt", "slow", "fast"], rows)
 
 
+def front_noise_table(run):
+    """The front-mode noise estimate beside the unchopped figure and the removed
+    flicker, at each corner and temperature that the sign-off ran."""
+    rows = []
+    for corner in CORNERS:
+        folders = sorted((run / "spec" / "noise").glob(f"{corner}_front_mode_1*"))
+        if not folders:
+            raise SystemExit(f"noise at {corner}: no front-mode run")
+        for folder in folders:
+            log = run_log(run, "noise", folder.name)
+            for name in ("noise_uvrms", "front_noise_uvrms", "front_flicker_removed_uvrms"):
+                if name not in log:
+                    raise SystemExit(f"noise in {folder.name}: no {name}")
+            temperature = folder.name.split("_temp_")[1] + " C" if "_temp_" in folder.name else "corner temperature"
+            where = f"{corner}, {temperature}"
+            rows.append([where, f"{log['front_noise_uvrms']:.2f}", f"{log['noise_uvrms']:.2f}",
+                         f"{log['front_flicker_removed_uvrms']:.2f}"])
+    return list_table(["Front mode, input-referred, 1 Hz to 5 kHz", "Estimate (uVrms)",
+                       "Unchopped (uVrms)", "Flicker removed (uVrms)"], rows)
+
+
 def commit_of(folder):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder,
                             capture_output=True, text=True).stdout.strip()
@@ -164,11 +192,18 @@ def results_section(run, label):
             raise SystemExit(f"no {block}: run signoff/{name}.toml beside signoff/natsym.toml")
     lines = [f"From ``{label}`` on commit {commit_of(run)}. The View column gives what was "
              "simulated. \"Transistors, both biquads extracted\" is the whole filter with both "
-             "biquads as extracted from their layouts (capacitance only) beside the schematic of "
-             "the bias block; the sign-off's Status column calls that view "
+             "biquads as extracted from their layouts (capacitance only) beside the schematics of "
+             "the bias block and the front stage; the sign-off's Status column calls that view "
              "\"on the schematic\", because part of it is a schematic. Rows with fewer "
-             "corners are taken where the specification takes them.", ""]
-    lines += rows_table("signoff/natsym.toml", run)
+             "corners are taken where the specification takes them. Every row of this table is "
+             "taken in direct mode, with the front stage present and off.", ""]
+    lines += rows_table("signoff/natsym.toml", run, lambda spec: not front_row(spec))
+    lines += ["", "Front mode (front_en high), from the same run. The noise row is an estimate "
+              "from .noise with the choppers static, in which every white term is kept and the "
+              "flicker terms of the devices between the choppers are removed, because chopping "
+              "moves them to 16.384 kHz. The unchopped figure is given below the table.", ""]
+    lines += rows_table("signoff/natsym.toml", run, front_row)
+    lines += [""] + front_noise_table(run)
     for name, block in blocks.items():
         lines += ["", f"{name.capitalize()} alone (``signoff/{name}.toml``), from the same CI run:", ""]
         lines += rows_table(f"signoff/{name}.toml", block)

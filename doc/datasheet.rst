@@ -9,6 +9,14 @@ sets the corner within 4.7 to 5.3 kHz at every corner of process, supply and
 temperature. The filter powers down between bursts and wakes within 1 ms under
 the control of its own sequencer, ``natsym_wake``.
 
+A chopper-stabilised gain stage of gain 8 can be switched in ahead of the
+filter for ECG signals of a few millivolts. In front mode (front_en high) the
+front stage chops its own offset and flicker noise to 16.384 kHz, where the
+filter removes them, and the filter's noise counts at the input divided by 8.
+In direct mode (front_en low) the front stage is powered down and bypassed,
+and the macro is the filter alone. Every row of the specification is taken in
+direct mode.
+
 Rejection of common-mode signals rests on matching. At mains frequency it is
 set by the matching of the transconductors. Near and above the corner it is
 set by the capacitor array of each biquad, whose unit capacitors of the two
@@ -21,8 +29,11 @@ Block diagram
 
 .. code-block:: text
 
+               front, gain 8 (front mode)                                            bypass (direct mode)
+   inp/inn --> input chopper -> PMOS pair, split tails, R_s, NMOS sinks -> output chopper -> R_d, CMFB --> o_p/o_n
+
                +------------ biquad1, Q 0.541 ------------+   +------------ biquad2, Q 1.307 ------------+
-   inp/inn --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> gm_1u26 -> x4 -----------|--> outp/outn
+   o_p/o_n --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> gm_1u26 -> x4 -----------|--> outp/outn
                |          x1 <- gm_2u33 (damping)          |   |          x4 <- gm_0u96 (damping)          |
                |          x1 <- gm_1u26 (from x2, crossed) |   |          x3 <- gm_1u26 (from x4, crossed) |
                +-------------------------------------------+   +-------------------------------------------+
@@ -37,6 +48,21 @@ and the damping cells are 2.33 uS and 0.96 uS. A constant-gm reference
 biases every cell in proportion to its transconductance, so the corner tracks
 1/RC of rppd and cap_cmim. In power-down, switches short every integrating
 node pair and hold both halves at vcm.
+
+The front stage is the filter's transconductor run as a voltage amplifier. A
+PMOS pair with its bulk on its source, split tails and rppd degeneration R_s
+between the sources drives an rppd-degenerated NMOS sink on each drain, part
+of it under the stage's own common-mode feedback. The input chopper sits at
+the gates and the output chopper between the drain nodes and the outputs, so
+it carries only the signal current. A floating rppd R_d between the outputs
+sets the gain, A = (R_d/R_s) x/(x + 2) (1 - L) with x = gm R_s near 3 and L
+the loss of the drain nodes' output conductance, about 5%. Every device
+between the choppers (pair, tails, R_s, sinks) has its offset and flicker
+noise moved to 16.384 kHz; only R_d and the CMFB follow the output chopper.
+The bias block feeds the stage from one more line of the same constant-gm
+core, so gm R_s is a ratio of rppd resistors. In direct mode the tails and
+sinks are off, the output chopper is open and transmission gates connect the
+inputs to biquad1. In power-down the stage is off in either mode.
 
 Pins
 ----
@@ -71,8 +97,18 @@ Pins
    * - bias_good
      - output, vdd logic
      - bias settled, gated with bias_en so that it is low in power-down
+   * - front_en
+     - input, dvdd logic, static
+     - high selects front mode (gain 8, chopped), low direct mode (front stage off and bypassed)
+   * - chop
+     - input, dvdd logic
+     - chopping clock from the sequencer, 16.384 kHz at 50% duty; ignored in direct mode
 
-The sequencer ``natsym_wake`` runs on dvdd and drives bias_en and short.
+Every logic input is received on vdd by the macro's own inverters. An xschem
+symbol of the macro (``xschem/natsym.sym``) carries every pin in this order
+and netlists as a call to the hand-written ``natsym``.
+
+The sequencer ``natsym_wake`` runs on dvdd and drives bias_en, short and chop.
 
 .. list-table::
    :header-rows: 1
@@ -127,14 +163,22 @@ Operating conditions
      - 0.5 pF per half
    * - clock
      - 32.768 kHz
+   * - input in front mode
+     - at most about 10 mV of differential DC, full scale 20 mVpp differential
+
+The front stage is DC-coupled at a gain of 8, so in front mode the input must
+come through the chip's own AC coupling or from a stage that has removed the
+electrode offset (up to about 300 mV on skin electrodes). The input range and
+the input impedance while chopping are given under Further characteristics.
 
 The corners of the characterisation are typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 0 C, rppd and MIM at their high ends) and fast (ff, 1.32 V, 70 C,
 rppd and MIM at their low ends). Every figure below names its corner, its run,
 and the view it was simulated on: the transistor filter with both biquads
-as extracted from their layouts (capacitance only) and the bias block from
-its schematic, each biquad alone as extracted, the Verilog-A model, the
-sequencer's RTL in Icarus, or the sequencer's routed layout.
+as extracted from their layouts (capacitance only) and the bias block and the
+front stage from their schematics, each biquad alone as extracted, the front
+stage with its bias line alone from their schematics, the Verilog-A model,
+the sequencer's RTL in Icarus, or the sequencer's routed layout.
 
 Electrical characteristics
 --------------------------

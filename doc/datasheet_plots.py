@@ -84,16 +84,51 @@ def trim(run, out):
     save(figure, out / "trim.png")
 
 
+def front_folder(run, bench, corner):
+    """The run folder of a bench at a corner in front mode at the corner's own
+    temperature, where the sign-off names it after the row's front_mode."""
+    found = [path for path in (run / "spec" / bench).glob(f"{corner}_front_mode_1*") if "temp" not in path.name]
+    if len(found) != 1:
+        raise SystemExit(f"{run}/spec/{bench}: expected one front-mode folder at {corner}, found {len(found)}")
+    return found[0]
+
+
 def noise(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         frequency, density = columns(run / "spec" / "noise" / corner / "noise_density.txt", 2)
-        axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=corner)
+        axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=f"{corner}, direct")
+        frequency, density = columns(front_folder(run, "noise", corner) / "noise_density.txt", 2)
+        axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], linestyle="--",
+                    label=f"{corner}, front, choppers static")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, out / "noise.png")
+
+
+def modes(run, out):
+    """The macro's gain at the best code in both modes: direct mode from the
+    model bench's transistor response, front mode from the front-mode trim."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, transistor = table(run / "spec" / "model" / corner / "model_response.csv",
+                                      ["frequency_hz", "transistor_db"])
+        axes.semilogx(frequency, transistor, color=COLOURS[corner], label=f"{corner}, direct, mid code")
+        log = (run / "spec" / "front_trim" / corner / "run.log").read_text()
+        best = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("best_code =")]
+        if len(best) != 1:
+            raise SystemExit(f"front_trim at {corner}: no best_code")
+        frequency, gain = columns(run / "spec" / "front_trim" / corner / f"front_response_code{best[0]}", 2)
+        axes.semilogx(frequency, gain, color=COLOURS[corner], linestyle="--",
+                      label=f"{corner}, front, code {best[0]}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_ylim(-60, 25)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out / "modes.png")
 
 
 def wakeup(run, out):
@@ -122,9 +157,10 @@ def thd(sweeps, out):
     for corner in CORNERS:
         amplitude, _, percent = table(sweeps / f"thd_{corner}.csv", ["amplitude_mvpp", "thd_db", "thd_pct"])
         axes.semilogy(amplitude, percent, marker=".", color=COLOURS[corner], label=f"{corner}, model")
-    amplitude, _, percent = table(sweeps / "thd_transistor_tt.csv", ["amplitude_mvpp", "thd_db", "thd_pct"])
-    axes.semilogy(amplitude, percent, linestyle="none", marker="o", markerfacecolor="none",
-                  color=COLOURS["tt"], label="tt, transistors")
+    for corner in CORNERS:
+        amplitude, _, percent = table(sweeps / f"thd_transistor_{corner}.csv", ["amplitude_mvpp", "thd_db", "thd_pct"])
+        axes.semilogy(amplitude, percent, linestyle="none", marker="o", markerfacecolor="none",
+                      color=COLOURS[corner], label=f"{corner}, transistors")
     axes.axvline(160, color="grey", linestyle=":", label="full scale")
     axes.set_xlabel("input amplitude at 1 kHz (mVpp, differential)")
     axes.set_ylabel("THD (%)")
@@ -155,6 +191,7 @@ def main(argv):
     response(run, out)
     trim(run, out)
     noise(run, out)
+    modes(run, out)
     wakeup(run, out)
     thd(sweeps, out)
     offset(sweeps, out)

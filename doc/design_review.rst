@@ -362,3 +362,72 @@ which the sign-off runs without waivers.
      - DRC of each drawn cell (``signoff/biquad1.toml``,
        ``signoff/biquad2.toml``) and the datasheet's MIM table, measured on
        the GDS of the named run by ``layout/mim_area.py``.
+
+Chopped front stage
+-------------------
+
+The front stage's first sizing was worked by hand from the measured cells
+before any of it was drawn. Each case below uses the stage's own formulas:
+Gm_f = 2/(R_s + 2/gm) for the degenerated pair and
+A = (R_d/R_s) x/(x + 2) (1 - L) for the gain, with x = gm R_s and
+L = g_out R_d/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The first sizing took gm = 9 uS per device and gm R_s = 6, so R_s
+       was 667 kOhm, whose thermal noise alone is 105 nV/rtHz. The tails
+       and sinks, referred to the input through R_s, added 111 and
+       108 nV/rtHz, so the stage reached 198 nV/rtHz at typical and
+       221 nV/rtHz at 70 C against a budget of 60, and front-mode noise
+       about 16 uVrms against 12. Tail and sink terms grow as (gm R_s)
+       squared, so more current alone at x = 6 would have needed about
+       11 uW.
+     - serious
+     - gm R_s near 3, with gm about 56 uS per device at 1.9 uA near weak
+       inversion and R_s about 54 kOhm. That gives about 52 nV/rtHz at
+       typical and 60 nV/rtHz at the hot crossing for about 5.5 uW.
+     - The front-mode noise rows ``front_noise`` at every corner and
+       ``front_noise_temperature`` at 0 and 70 C, with the removed flicker
+       terms and the unchopped figure printed beside the estimate, and
+       ``make crossings`` in front mode.
+   * - R4.2
+     - A 100 uV front-mode offset could not be met. The filter's own offset
+       is not chopped, and its 1.6 mV as 3 sigma is 0.2 mV at the input in
+       front mode, twice the limit with a perfect front stage. Sinks placed
+       after the output chopper referred their mismatch to the input as
+       sigma times 133 mV, so 0.1% of sink mismatch gave 0.4 mV.
+     - serious
+     - The sinks sit between the choppers, so only R_d and the CMFB follow
+       the output chopper. The row is the front stage's own residue, the
+       front-mode output less the direct-mode output on the same sample over
+       the gain, at 50 uV, and the macro's whole front-mode offset is
+       printed beside it. The filter passes 16.384 kHz at about 1/100 at the
+       best-code corners, which gives 204 uVpp of ripple per mV of raw
+       offset, so the raw offset is held to 0.9 mV as 3 sigma by the pair's
+       area and the sinks' degeneration.
+     - ``front_offset`` and ``front_ripple`` over the chopped mismatch
+       samples at typical, with 30 samples recorded by
+       ``make front_offset``, and the raw offset of the block bench
+       ``front_block``.
+   * - R4.3
+     - R_d of 7.1 MOhm put the output pole at 22 kHz and the gain below
+       7.5. R_d/2 of 3.56 MOhm against about 2 pF of biquad1's input gates
+       and wiring gives a pole at 22.5 kHz, -0.21 dB at 5 kHz and a corner
+       1.3% low. The drain nodes' output conductance of 22 nS per side
+       against R_d/2 took 7% of the gain, which gave 7.41.
+     - serious
+     - R_d about 0.75 MOhm, which moves the pole to about 215 kHz. The loss
+       term L (about 5%, independent of current) enters the gain formula,
+       and R_d is set 5% high and re-centred from the first gain run.
+     - ``front_gain`` at every corner from the chopped transient, the
+       static AC gain printed by the trim bench in front mode,
+       ``front_f3db_trimmed``, and the output pole printed by
+       ``front_block``.

@@ -690,3 +690,33 @@ A parameter named like a subcircuit
 ngspice refuses a parameter that has the name of a subcircuit in the same deck
 ("Undefined parameter [front]"), so the mode parameter of the benches is
 ``front_mode`` and not ``front``.
+
+Chopped transients on the extracted filter
+------------------------------------------
+
+The first front-mode wake-up run at tt (reltol 1e-4, 1 us steps, 1.5 ms,
+``signoff sim ... front_wakeup`` on 2b535a3) took 20 CPU minutes, and one
+chopped offset sample (reltol 1e-4, 0.5 us steps, 700 us) took 5.4 CPU
+minutes. The cost is the extracted biquads' matrix at every step. Each AC or
+transient after ``reset`` also spends about 12 s on a fresh operating point
+with gmin stepping, whatever the previous solution was. KLU made the offset
+sample slower, not faster.
+
+Both chopped benches now run at reltol 1e-3. The wake-up bench uses 5 us
+steps and 1.1 ms: at tt it took 8.4 CPU minutes (at 1.2 ms), and gave a
+wake-up of 517.46 us against 517.07 us, the same final output (77.905 mV) and
+the same power (11.819 uW). Its steps do not resolve the chopping ripple, so
+it prints none. The offset bench keeps 1 us steps, because at 5 us the ripple
+read 28.7 against 32.8 uVpp. On its first sample it took 195 s against
+324 s, with a residue of 0.107 against 0.069 uV and a ripple of 32.47 against
+32.76 uVpp. The locked rows' benches keep reltol 1e-4.
+
+Front-mode offset samples in CI
+-------------------------------
+
+One chopped offset sample takes about 195 s on one core (reltol 1e-3, 1 us
+steps, a direct-mode operating point, a front-mode AC for the gain and a
+700 us transient). Thirty of them would add about 100 CPU minutes to CI, so
+the sign-off runs four (``front_offset`` and ``front_ripple``) and
+``make front_offset`` runs thirty and writes every sample, failed ones
+included, into the front-mode offset record.

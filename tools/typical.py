@@ -16,7 +16,7 @@ def width(bench, cores):
     """Cores that a bench keeps busy. The mismatch bench runs its samples on the -j
     it is given and noise runs three temperatures, while the model bench and the
     flow start four and two workers of their own whatever signoff is told."""
-    wide = {"mismatch": max(1, cores // 2), "noise": 3, "model": 4, "flow": 2}
+    wide = {"mismatch": max(1, cores // 2), "front_offset": 4, "noise": 3, "model": 4, "flow": 2}
     return min(cores, wide.get(bench, 1))
 
 

@@ -9,14 +9,25 @@ frequency the CMRR rests on the transconductors' matching, and near and above
 the corner it rests on an interleaved, fully symmetric capacitor array in which
 both differential halves carry identical parasitics.
 
+For the ECG use, where the signal is a few millivolts, a chopper-stabilised
+gain stage of gain 8 can be switched in ahead of the filter. With `front_en`
+high (front mode) the front stage amplifies the input by 8 and chops its own
+offset and flicker noise to 16.384 kHz, where the filter removes them, so the
+filter's noise counts at the input divided by 8. With `front_en` low (direct
+mode) the front stage is powered down and bypassed, and the macro is the
+filter alone, on which every row of the specification is taken.
+
 ```
+            front, gain 8 (front mode)      bypass (direct mode)
+inp/inn --> input chopper -> PMOS pair, split tails, R_s, NMOS sinks -> output chopper -> R_d, CMFB --> o_p/o_n
             +------------ biquad1, Q 0.541 ------------+   +------------ biquad2, Q 1.307 ------------+
-inp/inn --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> gm_1u26 -> x4 -----------|--> outp/outn
+o_p/o_n --->| gm_1u26 -> x1 -> gm_1u26 -> x2 -----------|-->| gm_1u26 -> x3 -> gm_1u26 -> x4 -----------|--> outp/outn
             |          x1 <- gm_2u33 (damping)          |   |          x4 <- gm_0u96 (damping)          |
             |          x1 <- gm_1u26 (from x2, crossed) |   |          x3 <- gm_1u26 (from x4, crossed) |
             +-------------------------------------------+   +-------------------------------------------+
  every node half: integrator_cap (40 pF of cap_cmim to vss); every node pair: node_short
- bias: constant-gm reference, start-up, bias_good, lines per cell variant    natsym_wake: bias_en, short, ready, chop
+ bias: constant-gm reference, start-up, bias_good, lines per cell variant and for the front stage, mode receivers
+ natsym_wake: bias_en, short, ready, chop
 ```
 
 The datasheet, `doc/datasheet.rst`, describes Natsym as a product, with
@@ -124,6 +135,14 @@ Biquad2 alone (`signoff/biquad2.toml`), every figure from its layout: the extrac
 | short | input | high closes every node short (dvdd logic) |
 | trim2, trim1, trim0 | input | static trim code, code 4 is mid code (dvdd logic) |
 | bias_good | output | bias settled, AND bias_en (vdd logic) |
+| front_en | input | static; high selects front mode (gain 8, chopped), low direct mode (dvdd logic) |
+| chop | input | chopping clock, 16.384 kHz at 50% duty from the sequencer, ignored in direct mode (dvdd logic) |
+
+In front mode the input takes at most about 10 mV of differential DC, and
+full scale is 20 mVpp differential, so electrode offset must be removed ahead
+of the macro (for example by the chip's AC coupling). An xschem symbol of the
+macro, `xschem/natsym.sym`, places it on a chip schematic and netlists it as
+a call to the hand-written `natsym`.
 
 The sequencer `natsym_wake` (rtl/) drives bias_en, short and ready from
 enable, rst_n and bias_good on a 32.768 kHz clock. The shorts open on the
@@ -150,6 +169,7 @@ their absence stops the set-up with a message).
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
 | `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8) |
 | `make sweeps` | the model bench at each corner, then THD against amplitude and the offset distribution on the model, and three THD points on the transistor filter; writes `build/sweeps/` and `doc/sweeps.rst` (not in CI) |
+| `make front_offset` | the front-mode offset bench over 30 chopped mismatch samples at typical, where the sign-off runs four; writes every sample, failed ones included, into `doc/front_offset.rst` |
 | `make extras` | supply rejection over 30 mismatch samples, the corner's drift over temperature, group delay and input capacitance on the whole filter at tt, outside the sign-off, each through `signoff sim` into `build/extras`; writes `doc/extras.rst`, which gives the time of each bench |
 | `make couplings` | ranks biquad1's asymmetric couplings by the differential current that the common-mode voltage across them injects at 5 kHz, from the block bench at tt on the extracted layout (not in CI) |
 | `make datasheet RUN=... LABEL=...` | writes the README's results, the tables of `doc/datasheet.rst` and its plots from one sign-off run and the sweeps |
@@ -158,15 +178,15 @@ The sign-off uses `signoff`, a tool that the project needs and does not
 contain (`signoff help` describes it). Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list in `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it
-uses, runs `make test`, then `signoff/biquad1.toml` and `signoff/biquad2.toml`
-side by side and `signoff/natsym.toml` after them.
+uses, runs `make test`, then `signoff/natsym.toml`, `signoff/biquad1.toml`
+and `signoff/biquad2.toml` side by side.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols; `gen_gm_cell.py`, `gen_bias.py` and `gen_integrator_cap.py` type out the regular schematics, which say so |
-| `spice/` | hand-written SPICE above the leaves: `biquad1`, `biquad2`, `natsym` |
+| `xschem/` | leaf schematics and symbols, and the macro's symbol `natsym.sym`; `gen_gm_cell.py`, `gen_bias.py`, `gen_front.py` and `gen_integrator_cap.py` type out the regular schematics, which say so |
+| `spice/` | hand-written SPICE above the leaves: `biquad1`, `biquad2`, `natsym` (with the front stage `front` ahead of biquad1) |
 | `rtl/` | `natsym_wake`, the wake-up sequencer |
 | `tb/` | the sequencer's self-checking testbench and reset test, and `logic.py`, which runs them in Icarus |
 | `flow/` | the OpenROAD flow of the sequencer: design configuration, SDC, scripts and the reader of its timing and route reports |
@@ -175,6 +195,6 @@ side by side and `signoff/natsym.toml` after them.
 | `benches/` | ngspice testbenches, one per bench of the sign-off, the readers of their noise shares and inner nets, and the datasheet's extra benches with their configuration (`extras.toml`, run by `make extras`) |
 | `signoff/` | the sign-off configurations (the whole filter, biquad1 alone and biquad2 alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the passive crossings and `crossings.py`, run by `make crossings` |
-| `tools/` | `setup.sh`, which installs what the build and the tests use, and `typical.py`, which runs the benches of `make typical` side by side |
+| `tools/` | `setup.sh`, which installs what the build and the tests use, `typical.py`, which runs the benches of `make typical` side by side, and `front_offset.py`, which runs `make front_offset` |
 | `tests/` | the tests of the project's own measurement, fitting and logic code; `tests/faults/` holds the planted faults |
-| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of the biquads, and the crossings, sweeps and extras records |
+| `doc/` | the datasheet and its plots with their generators, design review, design notes, the layout of the biquads, and the crossings, sweeps, extras and front-mode offset records |
