@@ -106,9 +106,9 @@ build/netlist build/rtl build/layout build/lvs build/model:
 clean:
 	rm -rf build
 
-model: build/model/gm_model.osdi
+model: build/model/gm_model.osdi build/model/front_model.osdi
 
-build/model/gm_model.osdi: model/gm_model.va | build/model
+build/model/%.osdi: model/%.va | build/model
 	openvaf $< -o $@
 
 rtl: build/rtl/natsym_wake.vvp

@@ -690,3 +690,15 @@ A parameter named like a subcircuit
 ngspice refuses a parameter that has the name of a subcircuit in the same deck
 ("Undefined parameter [front]"), so the mode parameter of the benches is
 ``front_mode`` and not ``front``.
+
+The front stage's pole read low
+-------------------------------
+
+The model bench first took the front stage's output pole as the -3 dB point of
+its gain, interpolated in dB over log frequency, as the filter's corner is
+taken. On the front stage's sweep of 20 points per decade this reads a single
+pole 0.36% low, which the fit turned into 8.5 fF too much output capacitance
+at tt (0.311 pF against 0.303 pF). The unit test on a synthetic one-pole
+response found it. The crossing is now interpolated in 1/|A|^2 over f^2,
+which is exact for one pole and reads the -3 dB point of the same response
+with a second pole at 2 MHz within 0.004%.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench: block simulations of the three transconductors, the
-Verilog-A model fitted to them, and the model filter against the transistor
-filter at mid code, at the corner that signoff gives."""
+"""The model bench: block simulations of the three transconductors and the
+front stage, the Verilog-A model fitted to them, and the model filter against
+the transistor filter at mid code in direct and in front mode, at the corner
+that signoff gives."""
 import cmath
 import concurrent.futures
 import json
@@ -32,6 +33,8 @@ COUPLINGS = {block: [(first, second) for k, first in enumerate(list(nets.values(
                      for second in list(nets.values())[k + 1:]]
              for block, nets in BLOCK_NETS.items()}
 OSDI = ROOT / "build" / "model" / "gm_model.osdi"
+FRONT_OSDI = ROOT / "build" / "model" / "front_model.osdi"
+PRE_OSDI = f"pre_osdi {OSDI}\npre_osdi {FRONT_OSDI}"
 MODEL_NETLIST = ROOT / "model" / "natsym_model.spice"
 VCM = 0.38
 SAMPLES = 30
@@ -39,6 +42,10 @@ ZERO_OFFSET_INSTANCE = "xdut vdd 0 inp inn outp outn vcm bias_en short trim2 tri
 WORKERS = 4
 SPOT_HZ = 5000.0
 LOW_HZ = 10.0
+
+# the front stage's block load (biquad1's input gates and wiring) and source
+FRONT_LOAD = 2e-12
+SOURCE_OHMS = 1e3
 
 # the large-signal law is fitted over twice the full-scale peak (160 mVpp
 # differential at the filter input), since up to the corner no cell input
@@ -149,6 +156,108 @@ wrdata noise.txt inoise_spectrum
 .end
 """
 
+FRONT_DECK = """\
+* front stage with its bias line, choppers static
+.include {header}
+.include {netlist}
+.include {root}/benches/static_logic.inc
+.option method=gear reltol=1e-4
+.param adm=0 aom=0 acm=0 front_mode=1 phase=0
+
+vdd vdd 0 dc {{vdd}}
+xbias vdd 0 bias_en short trim2 trim1 trim0 bias_good
++ vbp_1u26 vbn_1u26 vbp_2u33 vbn_2u33 vbp_0u96 vbn_0u96 shorten precharge
++ tr0 tr0b tr1 tr1b tr2 tr2b front_en chop vbp_front vbn_front
++ cha chab chb chbb byp bypb fonb hold bias
+
+xdut inp inn outp outn vcm vbp_front vbn_front cha chab chb chbb byp bypb fonb hold vdd 0 front
+
+vlfront lfront 0 {{front_mode*dvdd}}
+rlfront lfront front_en 1k
+vlchop lchop 0 {{phase*dvdd}}
+rlchop lchop chop 1k
+
+vref vref 0 dc {vcm}
+rref vref vcm 10k
+cref vcm 0 100p
+
+* quiet source resistors, so that the noise is the stage's alone
+vcmin cmin 0 dc {vcm}
+vdiff diff 0 dc 0 ac {{adm}}
+esigp sigp cmin diff 0 0.5
+esign sign cmin diff 0 -0.5
+rsigp sigp inp {source} noisy=0
+rsign sign inn {source} noisy=0
+
+* load, and test currents into the outputs
+cloadp outp 0 {load}
+cloadn outn 0 {load}
+iop 0 outp dc 0 ac {{aom+acm}}
+ion outn 0 dc 0 ac {{aom-acm}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* gain in each static phase
+alterparam adm=1
+reset
+ac dec 20 {low} 10meg
+let vod = v(outp)-v(outn)
+wrdata gain_0.txt real(vod) imag(vod)
+destroy all
+alterparam phase=1
+reset
+ac dec 20 {low} 10meg
+let vod = v(outp)-v(outn)
+wrdata gain_1.txt real(vod) imag(vod)
+destroy all
+
+* differential output impedance
+alterparam phase=0
+alterparam adm=0
+alterparam aom=1
+reset
+ac dec 20 {low} 10meg
+let vod = v(outp)-v(outn)
+wrdata output.txt real(vod) imag(vod)
+destroy all
+
+* common-mode output impedance
+alterparam aom=0
+alterparam acm=1
+reset
+ac lin 1 {low} {low}
+let voc = real((v(outp)+v(outn))/2-v(vcm))
+echo "common_voc = $&voc"
+destroy all
+
+* noise
+alterparam acm=0
+reset
+noise v(outp,outn) vdiff dec 10 1 100k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+destroy all
+
+* direct mode: bypass gain and output impedance
+alterparam front_mode=0
+alterparam adm=1
+reset
+ac lin 1 {low} {low}
+let vod = real(v(outp)-v(outn))
+echo "direct_gain = $&vod"
+destroy all
+alterparam adm=0
+alterparam aom=1
+reset
+ac lin 1 {low} {low}
+let vod = real(v(outp)-v(outn))
+echo "direct_impedance = $&vod"
+.endc
+.end
+"""
+
 SAMPLE_CELL = """\
 vcmin_{variant} cmin_{variant} 0 dc {vcm}
 vdiff_{variant} diff_{variant} 0 dc 0 ac 1
@@ -222,20 +331,21 @@ def harness(model):
     return text + "\n" + f".include {ROOT / 'benches' / 'static_logic.inc'}\n"
 
 
-def transistor_deck(environment):
+def transistor_deck(environment, front=False):
     return (f"* natsym at mid code, both biquads extracted, transistors\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
             + harness(model=False) + ".option method=gear reltol=1e-4\n"
-            + FILTER_CONTROL.format(preamble="", output="response.txt"))
+            + FILTER_CONTROL.format(preamble="alterparam front_mode=1" if front else "", output="response.txt"))
 
 
-def model_deck(parameters_file, vdd, dvdd, temp, body="", control=None, instance_line=None):
+def model_deck(parameters_file, vdd, dvdd, temp, body="", control=None, instance_line=None, front=False):
     text = harness(model=True)
     if instance_line is not None:
         text = re.sub(r"(?m)^xdut .*$", instance_line, text)
     return (f"* natsym model at mid code\n.param vdd={vdd} dvdd={dvdd}\n.temp {temp}\n"
             f".include {MODEL_NETLIST}\n.include {parameters_file}\n" + text + body
-            + (control or FILTER_CONTROL.format(preamble=f"pre_osdi {OSDI}", output="response.txt")))
+            + (control or FILTER_CONTROL.format(preamble=PRE_OSDI + ("\nalterparam front_mode=1" if front else ""),
+                                                output="response.txt")))
 
 
 def mismatch_header(header, seed):
@@ -343,6 +453,39 @@ def cell_parameters(folder, log):
     }
 
 
+def front_parameters(folder, log):
+    phases = [table(folder / f"gain_{phase}.txt", 3) for phase in (0, 1)]
+    output = table(folder / "output.txt", 3)
+    if any(len(data) != len(output) or np.any(data[:, 0] != output[:, 0]) for data in phases):
+        raise BenchError(f"{folder}: the gain and impedance sweeps differ")
+    frequency = output[:, 0]
+    impedance = output[:, 1] + 1j * output[:, 2]
+    if any(np.interp(math.log10(SPOT_HZ), np.log10(frequency), data[:, 1]) <= 0 for data in phases):
+        raise BenchError(f"{folder}: the front stage inverts")
+
+    # the static gain of the two chopper phases, as the block bench takes it
+    fits = [model_fit.front_stage(frequency, data[:, 1] + 1j * data[:, 2], impedance, FRONT_LOAD) for data in phases]
+    stage = {name: sum(fit[name] for fit in fits) / 2 for name in fits[0]}
+
+    # the model takes the white floor only: chopping moves the flicker of the
+    # devices between the choppers to 16.384 kHz, and the fit's flicker term
+    # is the unchopped stage's, kept as a record
+    noise = table(folder / "noise.txt", 2)
+    densities = model_fit.fit_noise(noise[:, 0], noise[:, 1])
+    bypass = model_fit.bypass_split(echoed(log, "direct_gain"), echoed(log, "direct_impedance"), SOURCE_OHMS)
+    common = echoed(log, "common_voc")
+    if common <= 0:
+        raise BenchError(f"{folder}: common-mode output impedance {common:g} Ohm")
+    density_1k = float(np.exp(np.interp(math.log(1e3), np.log(noise[:, 0]), np.log(noise[:, 1]))))
+    return {
+        "gain": (stage["gain"], ""), "rout": (stage["rout"], "Ohm"), "cout": (stage["cout"], "F"),
+        "pole": (stage["pole"], "Hz"), "gain_phase0": (fits[0]["gain"], ""), "gain_phase1": (fits[1]["gain"], ""),
+        "gcm": (1 / common, "S"), "rbypass": (bypass["rbypass"], "Ohm"), "roff": (bypass["roff"], "Ohm"),
+        "white": (densities["white"], "V^2/Hz"), "flicker_unchopped": (densities["flicker"], "V^2"),
+        "density_1khz_unchopped": (density_1k, "V/rtHz"),
+    }
+
+
 def sample_offsets(log):
     offsets = {}
     for variant in VARIANTS:
@@ -398,7 +541,7 @@ def block_nodes(netlist_path, block, cap_corner):
     return nodes, couplings, inputs
 
 
-def write_parameters_spice(path, cells, nodes, couplings):
+def write_parameters_spice(path, cells, nodes, couplings, front, inputs):
     lines = [f"* generated by model/model_bench.py from the block simulations of {path.parent.name}"]
     for variant in VARIANTS:
         values = {name: value for name, (value, _) in cells[variant].items()}
@@ -408,8 +551,16 @@ def write_parameters_spice(path, cells, nodes, couplings):
                      f"cout={values['cout']:.6e} vlin={values['vlin']:.6e} cubic={values['cubic']:.6e} "
                      f"quintic={values['quintic']:.6e} "
                      f"white={values['white']:.6e} flicker={values['flicker']:.6e}")
+    # voffset stays at zero, because chopping leaves only a residue of mismatch
+    # and charge injection, which the offset bench measures on the transistors
+    values = {name: value for name, (value, _) in front.items()}
+    lines.append(f".model front_model front_stage gain={values['gain']:.6e} rout={values['rout']:.6e} "
+                 f"cout={values['cout']:.6e} gcm={values['gcm']:.6e} rbypass={values['rbypass']:.6e} "
+                 f"roff={values['roff']:.6e} white={values['white']:.6e}")
     for node, figures in nodes.items():
         lines.append(f".param c_{node}={figures['mim'] + figures['wire']:.6e}")
+    for node, farads in inputs.items():
+        lines.append(f".param c_{node}={farads:.6e}")
     for block, pairs in COUPLINGS.items():
         for first, second in pairs:
             farads = couplings.get((block, first, second), 0.0)
@@ -425,7 +576,9 @@ def parameters_spice_from_json(data, path):
     for key, entry in data["couplings"].items():
         block, pair = key.split(":")
         couplings[(block, *pair.split("-"))] = entry["value"]
-    write_parameters_spice(path, cells, nodes, couplings)
+    front = {name: (entry["value"], entry["unit"]) for name, entry in data["front"].items()}
+    inputs = {node: entry["value"] for node, entry in data["inputs"].items()}
+    write_parameters_spice(path, cells, nodes, couplings, front, inputs)
 
 
 def response(path):
@@ -444,8 +597,9 @@ def environment():
     result["dvdd"] = os.environ.get("SIGNOFF_DVDD", result["vdd"])
     if result["cap"] not in capsym.MIM_CORNERS:
         raise BenchError(f"unknown MIM corner {result['cap']}")
-    if not OSDI.is_file():
-        raise BenchError(f"{OSDI} is missing: run make model")
+    for device in (OSDI, FRONT_OSDI):
+        if not device.is_file():
+            raise BenchError(f"{device} is missing: run make model")
     return result
 
 
@@ -459,6 +613,11 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs["transistor"] = pool.submit(run_deck, folder / "transistor", "filter", transistor_deck(env),
                                          ["response.txt"])
+        jobs["transistor_front"] = pool.submit(run_deck, folder / "transistor_front", "filter",
+                                               transistor_deck(env, front=True), ["response.txt"])
+        jobs["front"] = pool.submit(run_deck, folder / "front", "front",
+                                    FRONT_DECK.format(source=SOURCE_OHMS, load=FRONT_LOAD, **common),
+                                    ["gain_0.txt", "gain_1.txt", "output.txt", "noise.txt"])
         for variant in VARIANTS:
             jobs[variant] = pool.submit(run_deck, folder / f"gm_{variant}", "cell",
                                         CELL_DECK.format(variant=variant, **common),
@@ -478,6 +637,7 @@ def main():
 
     # block figures
     cells = {variant: cell_parameters(folder / f"gm_{variant}", logs[variant]) for variant in VARIANTS}
+    front = front_parameters(folder / "front", logs["front"])
     offsets = {variant: [sample_offsets(logs[seed])[variant] for seed in range(1, SAMPLES + 1)] for variant in VARIANTS}
     for variant in VARIANTS:
         statistics = model_fit.offset_statistics(offsets[variant])
@@ -496,18 +656,30 @@ def main():
     for node, farads in input_wires.items():
         if node in nodes:
             nodes[node]["wire"] += farads
+    inputs = {node: farads for node, farads in input_wires.items() if node not in nodes}
 
     # model filter against the transistor filter
     parameters_file = folder / "model_parameters.spice"
-    write_parameters_spice(parameters_file, cells, nodes, couplings)
+    write_parameters_spice(parameters_file, cells, nodes, couplings, front, inputs)
     run_deck(folder / "model", "filter", model_deck(parameters_file, env["vdd"], env["dvdd"], env["temp"]),
              ["response.txt"])
-    frequency, transistor_db = response(folder / "transistor" / "response.txt")
-    model_frequency, model_db = response(folder / "model" / "response.txt")
-    if len(frequency) != len(model_frequency) or np.max(np.abs(frequency / model_frequency - 1)) > 1e-9:
-        raise BenchError("the two responses have different frequencies")
+    run_deck(folder / "model_front", "filter",
+             model_deck(parameters_file, env["vdd"], env["dvdd"], env["temp"], front=True), ["response.txt"])
+    responses = {}
+    for name in ("transistor", "model", "transistor_front", "model_front"):
+        responses[name] = response(folder / name / "response.txt")
+    frequency = responses["transistor"][0]
+    for name, (other, _) in responses.items():
+        if len(frequency) != len(other) or np.max(np.abs(frequency / other - 1)) > 1e-9:
+            raise BenchError(f"the responses of {name} and transistor have different frequencies")
+    transistor_db, model_db = responses["transistor"][1], responses["model"][1]
     f3db_transistor = model_fit.f3db(frequency, transistor_db)
     f3db_model = model_fit.f3db(frequency, model_db)
+
+    # front mode: the macro's gain at the lowest frequency and its -3 dB frequency
+    front_db = {name: responses[f"{name}_front"][1] for name in ("transistor", "model")}
+    front_gain = {name: 10 ** (values[0] / 20) for name, values in front_db.items()}
+    front_f3db = {name: model_fit.f3db(frequency, values) for name, values in front_db.items()}
 
     # records
     data = {"corner": env["corner"], "vdd": float(env["vdd"]), "dvdd": float(env["dvdd"]), "temp": float(env["temp"]),
@@ -521,18 +693,43 @@ def main():
             "couplings": {f"{block}:{first}-{second}": {"value": farads, "unit": "F"}
                           for (block, first, second), farads in couplings.items()},
             "offset_samples": {f"gm_{variant}": {"value": offsets[variant], "unit": "V"} for variant in VARIANTS},
+            "front": {name: {"value": value, "unit": unit} for name, (value, unit) in front.items()},
+            "inputs": {node: {"value": farads, "unit": "F"} for node, farads in inputs.items()},
             "model_response": "model_response.csv: differential gain from the source to outp-outn in dB, not normalised",
-            "f3db": {"model": {"value": f3db_model, "unit": "Hz"}, "transistor": {"value": f3db_transistor, "unit": "Hz"}}}
+            "f3db": {"model": {"value": f3db_model, "unit": "Hz"}, "transistor": {"value": f3db_transistor, "unit": "Hz"}},
+            "front_mode": {"gain": {"model": front_gain["model"], "transistor": front_gain["transistor"], "unit": ""},
+                           "f3db": {"model": front_f3db["model"], "transistor": front_f3db["transistor"],
+                                    "unit": "Hz"}}}
     (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
     with open(folder / "model_response.csv", "w") as handle:
-        handle.write("frequency_hz,transistor_db,model_db\n")
-        for hertz, transistor, model in zip(frequency, transistor_db, model_db):
-            handle.write(f"{hertz:.6g},{transistor:.6f},{model:.6f}\n")
+        handle.write("frequency_hz,transistor_db,model_db,transistor_front_db,model_front_db\n")
+        for row in zip(frequency, transistor_db, model_db, front_db["transistor"], front_db["model"]):
+            handle.write(f"{row[0]:.6g}," + ",".join(f"{value:.6f}" for value in row[1:]) + "\n")
 
     # figures
     print(f"f3db_transistor_khz = {f3db_transistor / 1e3:.5g}")
     print(f"f3db_model_khz = {f3db_model / 1e3:.5g}")
     print(f"f3db_error_pct = {model_fit.error_pct(f3db_model, f3db_transistor):.4g}")
+    print(f"front_gain_transistors = {front_gain['transistor']:.5g}")
+    print(f"front_gain_model = {front_gain['model']:.5g}")
+    print(f"front_gain_error_pct = {model_fit.error_pct(front_gain['model'], front_gain['transistor']):.4g}")
+    print(f"front_f3db_transistors_khz = {front_f3db['transistor'] / 1e3:.5g}")
+    print(f"front_f3db_model_khz = {front_f3db['model'] / 1e3:.5g}")
+    print(f"front_f3db_error_pct = {model_fit.error_pct(front_f3db['model'], front_f3db['transistor']):.4g}")
+    values = {name: value for name, (value, _) in front.items()}
+    print(f"front_gain = {values['gain']:.5g}")
+    print(f"front_gain_phase0 = {values['gain_phase0']:.5g}")
+    print(f"front_gain_phase1 = {values['gain_phase1']:.5g}")
+    print(f"front_pole_khz = {values['pole'] / 1e3:.4g}")
+    print(f"front_rout_kohm = {values['rout'] / 1e3:.4g}")
+    print(f"front_cout_pf = {values['cout'] * 1e12:.4g}")
+    print(f"front_gcm_us = {values['gcm'] * 1e6:.4g}")
+    print(f"front_rbypass_ohm = {values['rbypass']:.4g}")
+    print(f"front_roff_kohm = {values['roff'] / 1e3:.4g}")
+    print(f"front_noise_white_nv = {math.sqrt(values['white']) * 1e9:.4g}")
+    print(f"front_noise_1khz_unchopped_nv = {values['density_1khz_unchopped'] * 1e9:.4g}")
+    for node, farads in inputs.items():
+        print(f"c_{node}_pf = {farads * 1e12:.6g}")
     for variant in VARIANTS:
         values = {name: value for name, (value, _) in cells[variant].items()}
         print(f"gm_{variant}_us = {values['gm'] * 1e6:.5g}")

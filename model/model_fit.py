@@ -100,6 +100,65 @@ def f3db(frequency, gain_db, reference_hz=20.0):
     raise FitError("the gain never falls 3 dB below its low-frequency value")
 
 
+def front_stage(frequency, gain, impedance, load_farads, reference_hz=100.0):
+    """The front stage as a gain behind a differential output resistance, from
+    its complex gain and differential output impedance with load_farads on each
+    output. The pole is the -3 dB frequency of the gain, so any lag of the
+    stage itself is carried by the output capacitance that is returned."""
+    frequency, gain_real, gain_imag, impedance_real = _vectors(
+        frequency, np.real(gain), np.imag(gain), np.real(impedance), least=3)
+    if load_farads < 0:
+        raise FitError(f"load must not be negative, got {load_farads:g} F")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError("frequencies are not increasing")
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise FitError(f"no gain at {reference_hz} Hz")
+    magnitude = np.hypot(gain_real, gain_imag)
+    if np.any(magnitude <= 0):
+        raise FitError("the gain has a zero")
+    log_reference = math.log10(reference_hz)
+    low_gain = float(10 ** np.interp(log_reference, np.log10(frequency), np.log10(magnitude)))
+
+    # 1/|A|^2 is linear in f^2 for one pole, so the crossing is interpolated
+    # there; in dB over log f a 20-per-decade sweep reads it 0.4% low
+    loss = (low_gain / magnitude) ** 2
+    start = int(np.searchsorted(frequency, reference_hz))
+    pole = None
+    for k in range(max(start, 1), len(frequency)):
+        if loss[k - 1] <= 2 < loss[k]:
+            share = (2 - loss[k - 1]) / (loss[k] - loss[k - 1])
+            pole = math.sqrt(frequency[k - 1] ** 2 + share * (frequency[k] ** 2 - frequency[k - 1] ** 2))
+            break
+    if pole is None:
+        raise FitError("the gain never falls 3 dB below its low-frequency value")
+    rout = float(np.interp(log_reference, np.log10(frequency), impedance_real))
+    if rout <= 0:
+        raise FitError(f"output resistance is {rout:g} Ohm")
+
+    # two outputs in series see half the capacitance of each
+    cout = 1 / (math.pi * pole * rout) - load_farads
+    if cout < 0:
+        raise FitError(f"the pole at {pole:g} Hz is above what rout and the load allow")
+    return {"gain": low_gain, "rout": rout, "cout": cout, "pole": pole}
+
+
+def bypass_split(gain, impedance, source_ohms):
+    """The bypass switch and the off stage's load across the outputs in direct
+    mode, from the low-frequency gain from a differential source of source_ohms
+    per side and the differential impedance at the outputs with the source
+    shorted. The source, both switches and the load form a divider, so the
+    impedance over the gain is the series resistance."""
+    if not 0 < gain < 1:
+        raise FitError(f"bypass gain {gain:g} is not between 0 and 1")
+    if impedance <= 0 or source_ohms <= 0:
+        raise FitError("impedance and source must be positive")
+    series = impedance / gain
+    rbypass = (series - 2 * source_ohms) / 2
+    if rbypass <= 0:
+        raise FitError(f"bypass switch of {rbypass:g} Ohm")
+    return {"rbypass": rbypass, "roff": gain * series / (1 - gain)}
+
+
 def error_pct(model, reference):
     if reference <= 0 or model <= 0:
         raise FitError("corner frequencies must be positive")

@@ -63,7 +63,7 @@ TRANSISTOR_OPTIONS = ".option method=gear reltol=1e-5"
 
 OFFSET_CONTROL = """\
 .control
-pre_osdi {osdi}
+{osdi}
 op
 {lines_zero}
 alterparam vid={vid}
@@ -121,7 +121,7 @@ def run_thd(folder, deck):
 
 
 def thd_point(corner, data, parameters_file, amplitude_mvpp):
-    control = thd_control(amplitude_mvpp, MODEL_OPTIONS, f"pre_osdi {model_bench.OSDI}\n")
+    control = thd_control(amplitude_mvpp, MODEL_OPTIONS, model_bench.PRE_OSDI + "\n")
     deck = model_bench.model_deck(parameters_file, data["vdd"], data["dvdd"], data["temp"], control=control)
     return run_thd(OUT / corner / "thd" / f"{amplitude_mvpp:g}mvpp", deck)
 
@@ -159,7 +159,7 @@ def offset_draws(corner, data, parameters_file):
                          for draw in range(1, DRAWS + 1))
 
     step = 0.01
-    control = OFFSET_CONTROL.format(osdi=model_bench.OSDI, lines_zero=lines("zero"), lines_step=lines("step"), vid=step)
+    control = OFFSET_CONTROL.format(osdi=model_bench.PRE_OSDI, lines_zero=lines("zero"), lines_step=lines("step"), vid=step)
     folder = OUT / corner / "offset"
     log = model_bench.run_deck(folder, "offset", model_bench.model_deck(
         parameters_file, data["vdd"], data["dvdd"], data["temp"], control=control,
@@ -358,9 +358,10 @@ def main(argv=None):
         return 1
     (OUT / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{device}'\n" for device in devices))
     os.environ["SPICE_USERINIT_DIR"] = str(OUT)
-    if not model_bench.OSDI.is_file():
-        print(f"model_sweeps: {model_bench.OSDI} is missing: run make model", file=sys.stderr)
-        return 1
+    for device in (model_bench.OSDI, model_bench.FRONT_OSDI):
+        if not device.is_file():
+            print(f"model_sweeps: {device} is missing: run make model", file=sys.stderr)
+            return 1
 
     results, failures = {}, []
     for corner in arguments.corners:

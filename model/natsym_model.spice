@@ -1,7 +1,8 @@
-* natsym model: two Tow-Thomas biquads of gm_model cells, pin for pin with natsym
-* the .model cards gm_1u26_model, gm_2u33_model and gm_0u96_model and the
-* parameters c_x1p to c_x4n, cc1_* and cc2_* come from a model_parameters.spice written by
-* model/model_bench.py; vos_* are the cells' own offsets, zero unless drawn
+* natsym model: a front stage and two Tow-Thomas biquads of gm_model cells, pin for pin with natsym
+* the .model cards gm_1u26_model, gm_2u33_model, gm_0u96_model and front_model and the
+* parameters c_x1p to c_x4n, c_inp, c_inn, cc1_* and cc2_* come from a model_parameters.spice written by
+* model/model_bench.py; vos_* are the cells' own offsets, zero unless drawn, and vos_front
+* is the front stage's residue after chopping, also zero unless drawn
 
 .subckt biquad1_model inp inn outp outn vcm vss vos_in=0 vos_damp=0 vos_int=0 vos_fb=0
 nin inp inn x1p x1n vcm gm_1u26_model voffset={vos_in}
@@ -67,14 +68,20 @@ cc15 outp outn {cc2_x4p_x4n}
 
 .subckt natsym vdd vss inp inn outp outn vcm bias_en short trim2 trim1 trim0 bias_good
 + front_en chop
-+ vos1_in=0 vos1_damp=0 vos1_int=0 vos1_fb=0 vos2_in=0 vos2_damp=0 vos2_int=0 vos2_fb=0
-xbq1 inp inn mid_p mid_n vcm vss biquad1_model
++ vos1_in=0 vos1_damp=0 vos1_int=0 vos1_fb=0 vos2_in=0 vos2_damp=0 vos2_int=0 vos2_fb=0 vos_front=0
+nfront inp inn o_p o_n vcm front_en vdd vss front_model voffset={vos_front}
+
+* biquad1's input wiring to ground, driven by the front stage or through the bypass
+cinp o_p vss {c_inp}
+cinn o_n vss {c_inn}
+
+xbq1 o_p o_n mid_p mid_n vcm vss biquad1_model
 + vos_in={vos1_in} vos_damp={vos1_damp} vos_int={vos1_int} vos_fb={vos1_fb}
 xbq2 mid_p mid_n outp outn vcm vss biquad2_model
 + vos_in={vos2_in} vos_damp={vos2_damp} vos_int={vos2_int} vos_fb={vos2_fb}
 
 * the model is biased and trimmed to mid code by its parameters, so bias_en,
-* short and the trim pins are not used and bias_good is held high; it has no
-* front stage yet, so it is the direct mode whatever front_en and chop are
+* short and the trim pins are not used and bias_good is held high; the front
+* stage is not chopped, so chop is not used either
 rgood bias_good vdd 1meg
 .ends natsym

@@ -159,7 +159,11 @@ def test_parameters_spice_from_json(tmp_path):
     data = {"cells": {f"gm_{variant}": cell for variant in model_bench.VARIANTS},
             "nodes": {node: {"mim": {"value": 40e-12}, "wire": {"value": 1e-12}}
                       for node in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n")},
-            "couplings": {"biquad1:x1p-x1n": {"value": 2e-13}, "biquad2:x3p-x4n": {"value": 1e-15}}}
+            "couplings": {"biquad1:x1p-x1n": {"value": 2e-13}, "biquad2:x3p-x4n": {"value": 1e-15}},
+            "front": {name: {"value": value, "unit": ""} for name, value in
+                      dict(gain=8.06, rout=7.5e5, cout=3e-13, gcm=3.3e-6, rbypass=182.0, roff=8.2e5,
+                           white=3.1e-15).items()},
+            "inputs": {"inp": {"value": 1.04e-13}, "inn": {"value": 1.05e-13}}}
     path = tmp_path / "model_parameters.spice"
     model_bench.parameters_spice_from_json(data, path)
     text = path.read_text()
@@ -169,6 +173,11 @@ def test_parameters_spice_from_json(tmp_path):
     assert ".param cc1_x2p_x2n=0.000000e+00" in text
     assert ".param cc2_x3p_x4n=1.000000e-15" in text
     assert ".param cc2_x2p_x2n=0.000000e+00" in text
+    assert ".model front_model front_stage gain=8.060000e+00 rout=7.500000e+05 cout=3.000000e-13" in text
+    assert ".param c_inn=1.050000e-13" in text
+    no_roff = {**data, "front": {name: entry for name, entry in data["front"].items() if name != "roff"}}
+    with pytest.raises(KeyError):
+        model_bench.parameters_spice_from_json(no_roff, path)
     del data["cells"]["gm_2u33"]["vlin"]
     with pytest.raises(KeyError):
         model_bench.parameters_spice_from_json(data, path)

@@ -220,3 +220,74 @@ def test_crossing_never():
 def test_crossing_garbled_fails(amplitudes, values):
     with pytest.raises(FitError):
         model_fit.crossing(amplitudes, values, 1.0)
+
+
+def front_sweep(gain=8.06, rout=751e3, cout=0.31e-12, load=2e-12, sign=1.0):
+    frequency = np.logspace(1, 7, 121)
+    lag = 1 + 1j * 2 * math.pi * frequency * rout * (cout + load) / 2
+    return frequency, sign * gain / lag, rout / lag
+
+
+@pytest.mark.parametrize("gain, rout, cout", [(8.06, 751e3, 0.31e-12), (7.9, 690e3, 0.0), (8.2, 820e3, 1.1e-12)])
+def test_front_stage_known(gain, rout, cout):
+    result = model_fit.front_stage(*front_sweep(gain, rout, cout), 2e-12)
+    assert result["gain"] == pytest.approx(gain, rel=1e-6)
+    assert result["rout"] == pytest.approx(rout, rel=1e-6)
+    assert result["pole"] == pytest.approx(1 / (math.pi * rout * (cout + 2e-12)), rel=1e-6)
+    assert result["cout"] == pytest.approx(cout, abs=1e-17)
+
+
+def test_front_stage_without_load():
+    result = model_fit.front_stage(*front_sweep(load=0.0), 0.0)
+    assert result["cout"] == pytest.approx(0.31e-12, rel=1e-6)
+
+
+def test_front_stage_pole_is_the_3db_frequency_of_two_poles():
+    frequency, gain, impedance = front_sweep()
+    second = 2e6
+    gain = gain / (1 + 1j * frequency / second)
+    first = 1 / (math.pi * 751e3 * 2.31e-12)
+    exact = first * math.sqrt((math.sqrt((1 + (first / second) ** 2) ** 2 + 4 * (first / second) ** 2)
+                               - 1 - (first / second) ** 2) / 2) / (first / second)
+    result = model_fit.front_stage(frequency, gain, impedance, 2e-12)
+    assert result["pole"] == pytest.approx(exact, rel=1e-3)
+    assert result["pole"] < first
+
+
+@pytest.mark.parametrize("garble", ["load_too_large", "negative_load", "negative_rout", "nan", "short", "flat"])
+def test_front_stage_garbled_input_fails(garble):
+    frequency, gain, impedance = front_sweep()
+    load = 2e-12
+    if garble == "load_too_large":
+        load = 3e-12
+    elif garble == "negative_load":
+        load = -1e-12
+    elif garble == "negative_rout":
+        impedance = -impedance
+    elif garble == "nan":
+        gain[60] = np.nan
+    elif garble == "short":
+        frequency, gain, impedance = frequency[:2], gain[:2], impedance[:2]
+    elif garble == "flat":
+        gain = np.full_like(gain, 8.0)
+    with pytest.raises(FitError):
+        model_fit.front_stage(frequency, gain, impedance, load)
+
+
+def bypass_divider(rbypass, roff, source):
+    series = 2 * source + 2 * rbypass
+    return roff / (roff + series), series * roff / (series + roff)
+
+
+@pytest.mark.parametrize("rbypass, roff", [(182.0, 819e3), (1500.0, 750e3), (20.0, 10e6)])
+def test_bypass_split_known(rbypass, roff):
+    result = model_fit.bypass_split(*bypass_divider(rbypass, roff, 1e3), 1e3)
+    assert result["rbypass"] == pytest.approx(rbypass, rel=1e-6)
+    assert result["roff"] == pytest.approx(roff, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, impedance", [(1.0, 2400.0), (0.0, 2400.0), (1.2, 2400.0), (0.99, 1900.0),
+                                             (0.99, -2400.0)])
+def test_bypass_split_garbled_fails(gain, impedance):
+    with pytest.raises(FitError):
+        model_fit.bypass_split(gain, impedance, 1e3)
