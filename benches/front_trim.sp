@@ -29,7 +29,6 @@ foreach attempt 1 2 3 4 5 6 7 8
   meas ac f3db when rel=-3 fall=1
   let f_khz = f3db/1000
   echo "f3db_khz_code$trim_code = $&f_khz"
-  wrdata front_response_code$trim_code gain
   let error = abs(f_khz - 5)
   if error >= $best_error
     break

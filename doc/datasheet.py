@@ -239,13 +239,27 @@ def model_section(run, label):
                  + [f"{data[c]['cells'][f'gm_{variant}']['white']['value'] ** 0.5 * 1e9:.3g}" for c in CORNERS],
                  [f"gm_{variant}: flicker noise at 1 Hz (nV/rtHz)"]
                  + [f"{data[c]['cells'][f'gm_{variant}']['flicker']['value'] ** 0.5 * 1e9:.3g}" for c in CORNERS]]
+    front = {c: data[c]["front"] for c in CORNERS}
+    mode = {c: data[c]["front_mode"] for c in CORNERS}
+    rows += [["front mode: gain, transistors"] + [f"{mode[c]['gain']['transistor']:.4g}" for c in CORNERS],
+             ["front mode: gain, model"] + [f"{mode[c]['gain']['model']:.4g}" for c in CORNERS],
+             ["front mode: -3 dB frequency, transistors (kHz)"]
+             + [f"{mode[c]['f3db']['transistor'] / 1e3:.4g}" for c in CORNERS],
+             ["front mode: -3 dB frequency, model (kHz)"] + [f"{mode[c]['f3db']['model'] / 1e3:.4g}" for c in CORNERS],
+             ["front stage: gain, choppers static"] + [f"{front[c]['gain']['value']:.4g}" for c in CORNERS],
+             ["front stage: output pole into 2 pF (kHz)"] + [f"{front[c]['pole']['value'] / 1e3:.4g}" for c in CORNERS],
+             ["front stage: white noise (nV/rtHz)"]
+             + [f"{front[c]['white']['value'] ** 0.5 * 1e9:.3g}" for c in CORNERS]]
     for node in ("x1p", "x2p", "x3p", "x4p"):
         rows.append([f"node {node[:2]}, one half (pF), {data['tt']['nodes'][node]['source']}"]
                      + [f"{(data[c]['nodes'][node]['mim']['value'] + data[c]['nodes'][node]['wire']['value']) * 1e12:.4g}"
                         for c in CORNERS])
     lines = [f"From the ``model`` bench of ``{label}`` on commit {commit_of(run)}. Each cell's figures "
              "come from that cell alone at mid code on its schematic, biased by the bias block, and "
-             "its offset sigma from 30 fixed-seed mismatch samples of the cell. Noise is input-referred.", ""]
+             "its offset sigma from 30 fixed-seed mismatch samples of the cell. Noise is input-referred. "
+             "The front stage is a continuous-time gain stage with one pole, fitted from the front stage "
+             "with its bias line alone with the choppers static; chopping is not modelled, and its offset "
+             "is left at zero because chopping reduces it to the residue that the offset bench measures.", ""]
     return lines + list_table(["Model parameter", "tt", "slow", "fast"], rows, [40, 12, 12, 12])
 
 

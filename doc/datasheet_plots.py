@@ -109,25 +109,21 @@ def noise(run, out):
 
 
 def modes(run, out):
-    """The macro's gain at the best code in both modes: direct mode from the
-    model bench's transistor response, front mode from the front-mode trim."""
+    """The macro's gain at mid code in both modes, transistors against the model,
+    from the model bench's responses."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        frequency, transistor = table(run / "spec" / "model" / corner / "model_response.csv",
-                                      ["frequency_hz", "transistor_db"])
-        axes.semilogx(frequency, transistor, color=COLOURS[corner], label=f"{corner}, direct, mid code")
-        log = (run / "spec" / "front_trim" / corner / "run.log").read_text()
-        best = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("best_code =")]
-        if len(best) != 1:
-            raise SystemExit(f"front_trim at {corner}: no best_code")
-        frequency, gain = columns(run / "spec" / "front_trim" / corner / f"front_response_code{best[0]}", 2)
-        axes.semilogx(frequency, gain, color=COLOURS[corner], linestyle="--",
-                      label=f"{corner}, front, code {best[0]}")
+        frequency, direct, front, model_front = table(
+            run / "spec" / "model" / corner / "model_response.csv",
+            ["frequency_hz", "transistor_db", "transistor_front_db", "model_front_db"])
+        axes.semilogx(frequency, direct, color=COLOURS[corner], label=f"{corner}, direct")
+        axes.semilogx(frequency, front, color=COLOURS[corner], linestyle="--", label=f"{corner}, front")
+        axes.semilogx(frequency, model_front, color=COLOURS[corner], linestyle=":", label=f"{corner}, front, model")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
     axes.set_ylim(-60, 25)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=3)
     save(figure, out / "modes.png")
 
 

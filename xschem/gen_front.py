@@ -30,6 +30,7 @@ CHOPPER_N, CHOPPER_P = (1, 0.13, 1), (1, 0.13, 1)
 BYPASS_N, BYPASS_P = (8, 0.13, 1), (8, 0.13, 1)
 HOLD = (0.5, 0.5, 1)
 OFF = (0.3, 0.13, 1)
+PARK = (0.15, 1, 1)
 # the cuts stack with the off tails, which alone leaked 3.4 nA at fast in
 # power-down; every tail unit of the line has the same cut, so the drop matches
 TAIL_CUT = (5, 1, 1)
@@ -135,6 +136,20 @@ def gate(x, y, name, top, bottom, ngate, pgate, size_n, size_p, note, note_y):
     return ends
 
 
+def nswitch(x, y, name, top, bottom, ngate, size_n, note, note_y):
+    """One NMOS switch drawn on the footprint of a transmission gate, with the same
+    ends, so the wiring around it is the same."""
+    n = mos("nmos", x + 20, y, name, size_n)
+    text(x - 20, note_y, note)
+    ends = Pins(top_left=(x + 20, y - 60), top_mid=(x + 100, y - 60), top_right=(x + 180, y - 60),
+                bottom_left=(x + 20, y + 60), bottom_mid=(x + 100, y + 60), bottom_right=(x + 180, y + 60))
+    wire(top, n.d, ends.top_left, ends.top_mid, ends.top_right)
+    wire(bottom, n.s, ends.bottom_left, ends.bottom_mid, ends.bottom_right)
+    lab(n.g, ngate)
+    lab(n.b, "vss", right=True)
+    return ends
+
+
 def wire_load(x, y, net, c):
     lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name=Cwire_{net} model=cparasitic C={c} spiceprefix=X}}")
     lab((x, y - 30), net)
@@ -146,13 +161,16 @@ for k, p in enumerate(PORTS):
     lines.append(f"C {{{pin}.sym}} -400 {k * 40} 0 0 {{name=p{k + 1} lab={p}}}")
 
 # input chopper: phase a feeds inn to device a, phase b swaps
-# the gates are drawn in the order aa, ba, ab, bb, so that only inn needs a bus, which runs above
-text(0, -1240, "input chopper, four transmission gates")
+# the switches are drawn in the order aa, ba, ab, bb, so that only inn needs a bus, which runs above
+# NMOS alone passes the input at vcm with 0.7 V of gate drive at slow. The
+# pmos halves of transmission gates were dropped: with the pair's gates parked
+# at vdd in direct mode they leaked about 2 nA each at fast
+text(0, -1240, "input chopper, four nmos switches")
 y = -1050
-aa = gate(0, y, "Mchi_aa", "inn", "ga", "cha", "chab", CHOPPER_N, CHOPPER_P, "phase a: inn to device a", y + 85)
-ab = gate(800, y, "Mchi_ab", "inp", "gb", "cha", "chab", CHOPPER_N, CHOPPER_P, "phase a: inp to device b", y + 85)
-ba = gate(400, y, "Mchi_ba", "inp", "ga", "chb", "chbb", CHOPPER_N, CHOPPER_P, "phase b: inp to device a", y + 85)
-bb = gate(1200, y, "Mchi_bb", "inn", "gb", "chb", "chbb", CHOPPER_N, CHOPPER_P, "phase b: inn to device b", y + 85)
+aa = nswitch(0, y, "Mchi_aa", "inn", "ga", "cha", CHOPPER_N, "phase a: inn to device a", y + 85)
+ab = nswitch(800, y, "Mchi_ab", "inp", "gb", "cha", CHOPPER_N, "phase a: inp to device b", y + 85)
+ba = nswitch(400, y, "Mchi_ba", "inp", "ga", "chb", CHOPPER_N, "phase b: inp to device a", y + 85)
+bb = nswitch(1200, y, "Mchi_bb", "inn", "gb", "chb", CHOPPER_N, "phase b: inn to device b", y + 85)
 wire("inn", aa.top_mid, (100, y - 120), (700, y - 120), (1300, y - 120), bb.top_mid)
 lab((700, y - 120), "inn")
 wire("inp", ba.top_right, (700, y - 60), ab.top_left)
@@ -339,6 +357,15 @@ for x, switch, hold, source, output, note, hold_note in SWITCHES:
     lab((x + 400, y - 60), "vcm", right=True)
     lab(device.g, "hold")
     lab(device.b, "vss", right=True)
+# a pair left with floating gates in direct mode stopped the whole filter's
+# operating point from converging at slow, so the gates are parked at vdd
+for side, column in (("a", 1900), ("b", 2200)):
+    park = mos("pmos", column, y, f"Mpark_{side}", PARK, "pair gate to vdd in direct mode" if side == "a"
+               else "mirror of Mpark_a")
+    wire("vdd", park.b, park.s, (column, y - 60))
+    lab((column, y - 60), "vdd", right=True)
+    lab(park.d, f"g{side}", right=True)
+    lab(park.g, "bypb")
 off = mos("nmos", 1500, y, "Moff_cmc", OFF, "cmfb sinks off with the stage")
 wire("cmc", off.d, (1500, y - 60))
 lab((1500, y - 60), "cmc", right=True)
