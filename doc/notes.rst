@@ -732,3 +732,26 @@ at tt (0.311 pF against 0.303 pF). The unit test on a synthetic one-pole
 response found it. The crossing is now interpolated in 1/|A|^2 over f^2,
 which is exact for one pole and reads the -3 dB point of the same response
 with a second pole at 2 MHz within 0.004%.
+
+Floating pair gates in direct mode
+----------------------------------
+
+With the front stage in place, the model bench stopped at slow: the whole
+filter's operating point in direct mode failed gmin and source stepping and
+fell back to a transient solution, which the bench refuses (``signoff sim ...
+model --corner slow`` on 25a6182). The response bench at slow took the same
+fallback silently. In direct mode the input chopper is open, so the pair's
+gates float. Tying them through 1 MOhm to vdd in a copy of the deck made the
+operating point converge, while ties to vcm, on the drains, on the sources or
+on the CMFB nodes did not. The gates are now parked at vdd by two small PMOS
+(0.15/1 um, gate bypb) in direct mode, and the model bench at slow gives
+model_agreement 0.076%.
+
+A parked gate at vdd would leak about 2 nA at fast through each PMOS half of
+the input chopper's transmission gates, so the input chopper is four NMOS
+switches; at the input's common mode of 0.38 V they have 0.7 V of gate drive
+at slow. The front_block figures are unchanged (gain_chopped 7.985, 8.003
+and 8.079 at tt, slow and fast). Power-down current at fast reads 69.44 nA in
+direct mode and 66.86 nA in front mode, so the off stage now adds 6.45 nA in
+direct mode, over its budget of 5 nA; the pair's n-wells, floating with the
+pair off, are the likely path, and it is not yet traced.
