@@ -753,5 +753,76 @@ switches; at the input's common mode of 0.38 V they have 0.7 V of gate drive
 at slow. The front_block figures are unchanged (gain_chopped 7.985, 8.003
 and 8.079 at tt, slow and fast). Power-down current at fast reads 69.44 nA in
 direct mode and 66.86 nA in front mode, so the off stage now adds 6.45 nA in
-direct mode, over its budget of 5 nA; the pair's n-wells, floating with the
-pair off, are the likely path, and it is not yet traced.
+direct mode, over its budget of 5 nA.
+
+The path was traced in a copy of the ``powerdown`` deck at fast in direct mode
+(schematic front stage and bias block) with a 0 V source on every front stage
+terminal that meets vdd or a pair node. It is not the n-wells. Each park
+carried 1.44 nA from vdd into its gates, and each pair half drew 0.69 nA of
+gate current, which left by its drain (0.74 nA) and its source. The sources
+sat at 0.62 V, so about 0.7 V across the oxide of 2000 um^2 of pair gate. The
+input chopper's NMOS switches carried 0.01 nA each.
+
+The parks that were tried, with power-down current at fast in both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parking in direct mode
+     - Direct mode
+     - Front mode
+     - Operating point at slow
+   * - gates at vdd, PMOS 0.15/1 um on bypb (before)
+     - 69.44 nA
+     - 66.86 nA
+     - converges
+   * - gates on their own sources, PMOS 0.15/1 um in the pair's well on bypb
+     - 67.01 nA
+     - 66.81 nA
+     - source stepping failed
+   * - gates at vss, NMOS 0.15/1 um on byp
+     - 69.20 nA
+     - not run
+     - not run
+   * - gates at vdd and sources at vdd, PMOS 0.15/1 um on bypb
+     - 181.6 nA
+     - not run
+     - not run
+   * - gates and sources at vss, NMOS 0.15/0.13 um on byp
+     - 67.07 nA
+     - 66.81 nA
+     - the whole filter converges, the front stage alone in the model bench
+       does not (its tail nodes float at 0.42 V)
+   * - gates and tail-cut drains (tc_a, tc_b) at vss, NMOS 0.15/0.13 um on byp
+     - 67.19 nA
+     - 66.82 nA
+     - converges
+   * - the same, with the input chopper's transmission gates restored
+     - 67.25 nA
+     - 66.87 nA
+     - converges
+
+The first, fifth and last rows are ``signoff sim ... powerdown --corner fast``
+runs (build/signoff/pd2-base, pd2-allgnd-pd-fast and pd2-tc-pd-fast in the
+helper's worktree). The others are the same deck with the front stage's
+netlist edited by hand. The operating point at slow is the model bench's
+whole-filter deck in direct mode, run as ``op`` alone on a copy, and for the
+last two rows the full ``signoff sim ... model --corner slow`` as well. With
+the gates alone at vss the pair turns on, its sources fall to near its
+threshold and the gate current stays. With the sources at vdd as well, the
+whole pair sees vdd on its well and its off current flows into the drains.
+
+The gates and the tail cuts' drains are now parked at vss by four NMOS on byp
+(Mpark_a, Mpark_b, Mpark_tc_a, Mpark_tc_b), at minimum length because a long
+lv NMOS leaks more. In direct mode the pair's gates and its tails' upper ends
+sit at vss, so the pair carries no gate current and the off tail cuts leak to
+vss. In front mode the parks are off and leak equally on both sides.
+
+With the gates at vss the PMOS halves of the input chopper are held off by
+their whole gate drive, so the chopper is four transmission gates again. The
+off stage now adds 4.26 nA in direct mode and 3.88 nA in front mode (67.25 and
+66.87 nA at fast), within its 5 nA, and the model bench at slow gives
+model_agreement 0.076%. The front_block figures are unchanged: gain_chopped
+7.985, 8.003 and 8.079 and gain_static 8.062, 8.092 and 8.165 at tt, slow and
+fast. In direct mode the parked gates draw the off switches' leakage, a few
+nA at fast, from the input source as common-mode current, not from vdd.

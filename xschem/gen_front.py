@@ -30,7 +30,9 @@ CHOPPER_N, CHOPPER_P = (1, 0.13, 1), (1, 0.13, 1)
 BYPASS_N, BYPASS_P = (8, 0.13, 1), (8, 0.13, 1)
 HOLD = (0.5, 0.5, 1)
 OFF = (0.3, 0.13, 1)
-PARK = (0.15, 1, 1)
+# minimum length: a long lv nmos leaks more, and in front mode the tail parks
+# leak from the tails
+PARK = (0.15, 0.13, 1)
 # the cuts stack with the off tails, which alone leaked 3.4 nA at fast in
 # power-down; every tail unit of the line has the same cut, so the drop matches
 TAIL_CUT = (5, 1, 1)
@@ -136,20 +138,6 @@ def gate(x, y, name, top, bottom, ngate, pgate, size_n, size_p, note, note_y):
     return ends
 
 
-def nswitch(x, y, name, top, bottom, ngate, size_n, note, note_y):
-    """One NMOS switch drawn on the footprint of a transmission gate, with the same
-    ends, so the wiring around it is the same."""
-    n = mos("nmos", x + 20, y, name, size_n)
-    text(x - 20, note_y, note)
-    ends = Pins(top_left=(x + 20, y - 60), top_mid=(x + 100, y - 60), top_right=(x + 180, y - 60),
-                bottom_left=(x + 20, y + 60), bottom_mid=(x + 100, y + 60), bottom_right=(x + 180, y + 60))
-    wire(top, n.d, ends.top_left, ends.top_mid, ends.top_right)
-    wire(bottom, n.s, ends.bottom_left, ends.bottom_mid, ends.bottom_right)
-    lab(n.g, ngate)
-    lab(n.b, "vss", right=True)
-    return ends
-
-
 def wire_load(x, y, net, c):
     lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name=Cwire_{net} model=cparasitic C={c} spiceprefix=X}}")
     lab((x, y - 30), net)
@@ -161,16 +149,13 @@ for k, p in enumerate(PORTS):
     lines.append(f"C {{{pin}.sym}} -400 {k * 40} 0 0 {{name=p{k + 1} lab={p}}}")
 
 # input chopper: phase a feeds inn to device a, phase b swaps
-# the switches are drawn in the order aa, ba, ab, bb, so that only inn needs a bus, which runs above
-# NMOS alone passes the input at vcm with 0.7 V of gate drive at slow. The
-# pmos halves of transmission gates were dropped: with the pair's gates parked
-# at vdd in direct mode they leaked about 2 nA each at fast
-text(0, -1240, "input chopper, four nmos switches")
+# the gates are drawn in the order aa, ba, ab, bb, so that only inn needs a bus, which runs above
+text(0, -1240, "input chopper, four transmission gates")
 y = -1050
-aa = nswitch(0, y, "Mchi_aa", "inn", "ga", "cha", CHOPPER_N, "phase a: inn to device a", y + 85)
-ab = nswitch(800, y, "Mchi_ab", "inp", "gb", "cha", CHOPPER_N, "phase a: inp to device b", y + 85)
-ba = nswitch(400, y, "Mchi_ba", "inp", "ga", "chb", CHOPPER_N, "phase b: inp to device a", y + 85)
-bb = nswitch(1200, y, "Mchi_bb", "inn", "gb", "chb", CHOPPER_N, "phase b: inn to device b", y + 85)
+aa = gate(0, y, "Mchi_aa", "inn", "ga", "cha", "chab", CHOPPER_N, CHOPPER_P, "phase a: inn to device a", y + 85)
+ab = gate(800, y, "Mchi_ab", "inp", "gb", "cha", "chab", CHOPPER_N, CHOPPER_P, "phase a: inp to device b", y + 85)
+ba = gate(400, y, "Mchi_ba", "inp", "ga", "chb", "chbb", CHOPPER_N, CHOPPER_P, "phase b: inp to device a", y + 85)
+bb = gate(1200, y, "Mchi_bb", "inn", "gb", "chb", "chbb", CHOPPER_N, CHOPPER_P, "phase b: inn to device b", y + 85)
 wire("inn", aa.top_mid, (100, y - 120), (700, y - 120), (1300, y - 120), bb.top_mid)
 lab((700, y - 120), "inn")
 wire("inp", ba.top_right, (700, y - 60), ab.top_left)
@@ -358,14 +343,21 @@ for x, switch, hold, source, output, note, hold_note in SWITCHES:
     lab(device.g, "hold")
     lab(device.b, "vss", right=True)
 # a pair left with floating gates in direct mode stopped the whole filter's
-# operating point from converging at slow, so the gates are parked at vdd
-for side, column in (("a", 1900), ("b", 2200)):
-    park = mos("pmos", column, y, f"Mpark_{side}", PARK, "pair gate to vdd in direct mode" if side == "a"
-               else "mirror of Mpark_a")
-    wire("vdd", park.b, park.s, (column, y - 60))
-    lab((column, y - 60), "vdd", right=True)
-    lab(park.d, f"g{side}", right=True)
-    lab(park.g, "bypb")
+# operating point from converging at slow, and so did gates tied to their own
+# sources. Gates parked at vdd drew about 0.7 nA of gate current per half at
+# fast in power-down, so the gates are parked at vss. Parking the sources at
+# vss as well stopped the stage's own direct-mode operating point at slow,
+# with the tail nodes floating, so the tail drains of the cuts are parked
+for column, node, name, note in ((1900, "ga", "Mpark_a", "pair gate to vss in direct mode"),
+                                 (2200, "gb", "Mpark_b", "mirror of Mpark_a"),
+                                 (2500, "tc_a", "Mpark_tc_a", "tail cut drain to vss in direct mode"),
+                                 (2800, "tc_b", "Mpark_tc_b", "mirror of Mpark_tc_a")):
+    park = mos("nmos", column, y, name, PARK, note)
+    wire(node, park.d, (column, y - 60))
+    lab((column, y - 60), node, right=True)
+    lab(park.g, "byp")
+    wire("vss", park.b, park.s, (column, y + 60))
+    lab((column, y + 60), "vss", right=True)
 off = mos("nmos", 1500, y, "Moff_cmc", OFF, "cmfb sinks off with the stage")
 wire("cmc", off.d, (1500, y - 60))
 lab((1500, y - 60), "cmc", right=True)
