@@ -27,17 +27,22 @@ FIGURES = {
     "group_delay": ("group_delay_dc_us", "group_delay_1khz_us", "group_delay_2khz_us",
                     "group_delay_max_us", "group_delay_min_us", "group_delay_variation_us"),
     "input_cap": ("cin_diff_pf", "rin_diff_mohm", "cin_cm_pf", "cin_cm_per_pin_pf"),
+    "input_range": ("gain_small_signal", "range_positive_mv", "range_negative_mv",
+                    "range_positive_phase1_mv", "range_negative_phase1_mv", "input_range_mv"),
+    "chopped_input": ("rin_chopped_mohm", "cin_chopped_pf", "vin_peak_mv", "input_bias_pa",
+                      "input_offset_current_pa", "cin_static_pf", "rin_estimate_mohm"),
 }
+CORNERS = ("tt", "slow", "fast")
 
 
 class ExtrasError(Exception):
     pass
 
 
-def simulate(bench, folder, cores, *options):
-    """One signoff sim call at tt. Returns its wall time in seconds and its
-    note on the view that it simulated."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", str(cores),
+def simulate(bench, folder, cores, *options, corners=("tt",)):
+    """One signoff sim call. Returns its wall time in seconds and its note on
+    the view that it simulated."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(cores),
                "--out", str(folder), *options]
     print(" ".join(command), flush=True)
     start = time.monotonic()
@@ -56,7 +61,9 @@ def simulate(bench, folder, cores, *options):
 
 
 def read_runs(folder, bench):
-    """Every run folder of a bench, each with its temperature, seed and figures."""
+    """Every run folder of a bench, each with its corner, temperature, seed and
+    figures. A run folder is named after its corner, then any sample or
+    --at setting after an underscore."""
     runs = []
     for log in sorted((ROOT / folder / "spec" / bench).glob("*/run.log")):
         deck = (log.parent / "run.sp").read_text()
@@ -79,7 +86,10 @@ def read_runs(folder, bench):
         missing = [name for name in FIGURES[bench] if name not in found]
         if missing:
             raise ExtrasError(f"{log}: no {', '.join(missing)}")
-        runs.append({"run": log.parent.name, "temp": float(temperatures[0]),
+        corner = log.parent.name.split("_")[0]
+        if corner not in CORNERS:
+            raise ExtrasError(f"{log.parent}: no corner in the folder's name")
+        runs.append({"run": log.parent.name, "corner": corner, "temp": float(temperatures[0]),
                      "seed": int(seeds[0]), **found})
     if not runs:
         raise ExtrasError(f"{folder}: no run of {bench}")
@@ -109,9 +119,7 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def write_record(out, commit, results):
-    psrr, nominal = results["psrr"], results["psrr_nominal"]
-    drift, delay, inputs = results["corner_drift"], results["group_delay"], results["input_cap"]
+def view_sentence(results):
     views = {result["view"] for result in results.values()}
     if len(views) != 1:
         raise ExtrasError(f"the benches simulated different views: {sorted(views)}")
@@ -119,9 +127,33 @@ def write_record(out, commit, results):
     if view == "Schematic of bias":
         view_text = ("Both biquads are simulated from their extracted layout, with capacitance only, "
                      "and the bias block from its schematic.")
+    elif view == "Schematic of bias, front":
+        view_text = ("Both biquads are simulated from their extracted layout, with capacitance only, "
+                     "and the bias block and the front stage from their schematics.")
     else:
         view_text = ("Both biquads are simulated from their extracted layout, with capacitance only, "
                      f"and signoff's note on the view reads \"{view}\".")
+    return view_text
+
+
+def one_run(result, name):
+    if len(result["runs"]) != 1:
+        raise ExtrasError(f"{name} ran {len(result['runs'])} times, not once")
+    return result["runs"][0]
+
+
+def by_corner(result, name):
+    runs = {run["corner"]: run for run in result["runs"]}
+    if sorted(runs) != sorted(CORNERS) or len(result["runs"]) != len(CORNERS):
+        raise ExtrasError(f"{name} ran at {sorted(run['run'] for run in result['runs'])}, "
+                          f"not once at each of {', '.join(CORNERS)}")
+    return runs
+
+
+def write_record(out, commit, results, total_seconds):
+    psrr, nominal = results["psrr"], results["psrr_nominal"]
+    drift, delay = results["corner_drift"], results["group_delay"]
+    view_text = view_sentence(results)
 
     samples = psrr["runs"]
     seeds = sorted(run["seed"] for run in samples)
@@ -136,18 +168,24 @@ def write_record(out, commit, results):
     drift_percent = 100 * (hot - cold) / room
     spread_percent = 100 * (max(by_temp.values()) - min(by_temp.values())) / room
 
-    gd = delay["runs"][0]
-    cin = inputs["runs"][0]
+    gd = one_run(delay, "group_delay")
+    cin = one_run(results["input_cap"], "input_cap")
+    cin_front = one_run(results["input_cap_front"], "input_cap_front")
+    ranges = by_corner(results["input_range"], "input_range")
+    chopped = one_run(results["chopped_input"], "chopped_input")
+    worst = min(CORNERS, key=lambda corner: ranges[corner]["input_range_mv"])
 
     lines = [
         ".. generated by doc/extras.py (make extras); edit the script, not this file",
         "",
-        "Datasheet records in direct mode",
-        "================================",
+        "Datasheet records",
+        "=================",
         "",
         "These figures describe the filter as an anti-alias stage and are kept outside the sign-off. "
-        "Every bench drives the macro in direct mode at mid code (code 4) through the source "
-        f"impedances and loads of benches/dut.inc, at the tt corner (1.2 V). {view_text} "
+        "Every bench drives the macro at mid code (code 4) through the source impedances and loads "
+        "of benches/dut.inc, at the tt corner (1.2 V), in direct mode with the front stage present "
+        "and off, unless its section says otherwise. "
+        f"{view_text} "
         f"The runs were made on commit {commit} by make extras into {out}, one folder per bench, "
         "from the decks named in benches/extras.toml.",
         "",
@@ -205,14 +243,78 @@ def write_record(out, commit, results):
         "current into both pins over their mean voltage, and is shared by the two pins.",
         "",
     ]
-    lines += table(["Quantity", "Value"], [
-        ["Differential input capacitance", f"{cin['cin_diff_pf']:.3f} pF"],
-        ["Common-mode input capacitance, both pins", f"{cin['cin_cm_pf']:.3f} pF"],
-        ["Common-mode input capacitance, per pin", f"{cin['cin_cm_per_pin_pf']:.3f} pF"],
-        ["Differential input resistance", f"{cin['rin_diff_mohm']:.0f} MOhm"],
+    lines += table(["Quantity", "Direct mode", "Front mode, choppers static"], [
+        ["Differential input capacitance", f"{cin['cin_diff_pf']:.3f} pF",
+         f"{cin_front['cin_diff_pf']:.3f} pF"],
+        ["Common-mode input capacitance, both pins", f"{cin['cin_cm_pf']:.3f} pF",
+         f"{cin_front['cin_cm_pf']:.3f} pF"],
+        ["Common-mode input capacitance, per pin", f"{cin['cin_cm_per_pin_pf']:.3f} pF",
+         f"{cin_front['cin_cm_per_pin_pf']:.3f} pF"],
+        ["Differential input resistance", f"{cin['rin_diff_mohm']:.0f} MOhm",
+         f"{cin_front['rin_diff_mohm']:.0f} MOhm"],
     ])
+    lines += [
+        "The front-mode column is the same bench with front_en high and chop held low, so it "
+        "holds no switching. The input impedance while chopping is given below.",
+        "",
+        "Input range in front mode",
+        "-------------------------",
+        "",
+        "The front stage is DC-coupled at a gain of 8, so a differential DC input (an electrode "
+        "offset, say) uses up the macro's range. The input range is the differential DC input at "
+        "which the incremental gain of the whole macro, the slope of its DC transfer from inp and "
+        "inn to outp and outn, falls by 1% from its value at zero input. A current source between "
+        "inp and inn drives the pins apart through the 1 kOhm source resistors, so the common mode "
+        "stays at 0.38 V, and one DC sweep covers -40 to +40 mV in steps of 0.4 mV. The choppers are "
+        "held static, first with chop low (phase 0) and then with chop high (phase 1), and the input "
+        "range is the smallest of the four ends. It is taken at every corner of the specification.",
+        "",
+    ]
+    lines += table(["Corner", "Small-signal gain", "Ends, phase 0 (mV)", "Ends, phase 1 (mV)",
+                    "Input range (mV)"], [
+        [corner, f"{ranges[corner]['gain_small_signal']:.3f}",
+         f"{ranges[corner]['range_negative_mv']:.2f} / +{ranges[corner]['range_positive_mv']:.2f}",
+         f"{ranges[corner]['range_negative_phase1_mv']:.2f} / "
+         f"+{ranges[corner]['range_positive_phase1_mv']:.2f}",
+         f"{ranges[corner]['input_range_mv']:.2f}"]
+        for corner in CORNERS
+    ])
+    lines += [
+        f"The smallest input range is {ranges[worst]['input_range_mv']:.2f} mV, at {worst}.",
+        "",
+        "Input impedance while chopping",
+        "------------------------------",
+        "",
+        "This bench simulates the front stage with its bias block alone, both from their schematics, "
+        "in the setting of the front stage's block bench: 1 kOhm in series with each input, vcm "
+        "through 10 kOhm and 100 pF, and 2 pF on each output for biquad1's input gates. The chop "
+        "pin gets an ideal 16.384 kHz clock of exactly 50% duty. "
+        f"A differential sine of {chopped['vin_peak_mv']:.2f} mV peak at 1024 Hz, around 0.38 V, "
+        "is applied, so that a sine period holds exactly 16 chop periods. "
+        "The first sine period is discarded, and over the next two the fundamental of the "
+        "current into inp is divided by that of the voltage between inp and inn. The real part of "
+        "this admittance gives the input resistance and its imaginary part the capacitance. The "
+        "estimate beside them is 1/(4 C f_chop), with C the differential input capacitance from an "
+        "AC run of the same circuit with the choppers static.",
+        "",
+    ]
+    lines += table(["Quantity", "Value"], [
+        ["Differential input resistance while chopping", f"{chopped['rin_chopped_mohm']:.1f} MOhm"],
+        ["Differential input capacitance while chopping", f"{chopped['cin_chopped_pf']:.3f} pF"],
+        ["Differential input capacitance, choppers static", f"{chopped['cin_static_pf']:.3f} pF"],
+        ["Estimate 1/(4 C f_chop)", f"{chopped['rin_estimate_mohm']:.1f} MOhm"],
+        ["Input bias current, mean of the two pins", f"{chopped['input_bias_pa']:.1f} pA"],
+        ["Input offset current, inp less inn", f"{chopped['input_offset_current_pa']:.2f} pA"],
+    ])
+    lines += [
+        "The bias and offset currents are the mean currents into the pins over the same window, "
+        "and a negative current flows out of the pin.",
+        "",
+    ]
     lines += ["Run times", "---------", "",
-              "Each bench's wall time is for one signoff sim call with the cores given to make extras.", ""]
+              "Each bench's wall time is for one signoff sim call with the cores given to make extras, "
+              "and includes signoff's extraction of both biquads. "
+              f"The whole of make extras took {minutes(total_seconds)}.", ""]
     lines += table(["Bench", "Runs", "Folder", "Wall time"], [
         [name, str(len(result["runs"])), result["folder"], minutes(result["seconds"])]
         for name, result in results.items()
@@ -235,12 +337,18 @@ def main(argv=None):
         "corner_drift": ("corner_drift", ("--at", "temp=" + ",".join(map(str, TEMPERATURES)))),
         "group_delay": ("group_delay", ()),
         "input_cap": ("input_cap", ()),
+        "input_cap_front": ("input_cap", ("--at", "front_mode=1")),
+        "input_range": ("input_range", ()),
+        "chopped_input": ("chopped_input", ()),
     }
+    corners = {"input_range": CORNERS}
     results = {}
+    start = time.monotonic()
     try:
         for name, (bench, extra) in plan.items():
             folder = f"{options.out}/{name}"
-            seconds, view = simulate(bench, folder, options.cores, *extra)
+            seconds, view = simulate(bench, folder, options.cores, *extra,
+                                     corners=corners.get(name, ("tt",)))
             runs = read_runs(folder, bench)
             print(f"{name}: {len(runs)} runs in {seconds:.0f} s", flush=True)
             results[name] = {"folder": folder, "seconds": seconds, "view": view, "runs": runs}
@@ -248,7 +356,7 @@ def main(argv=None):
             raise ExtrasError(f"psrr ran {len(results['psrr']['runs'])} samples, not {options.samples}")
         if len(results["psrr_nominal"]["runs"]) != 1:
             raise ExtrasError("the nominal psrr run is not one run")
-        write_record(options.out, git_commit(), results)
+        write_record(options.out, git_commit(), results, time.monotonic() - start)
     except (ExtrasError, OSError) as error:
         print(f"extras: {error}", file=sys.stderr)
         return 1

@@ -150,7 +150,7 @@ their absence stops the set-up with a message).
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
 | `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8) |
 | `make sweeps` | the model bench at each corner, then THD against amplitude and the offset distribution on the model, and three THD points on the transistor filter; writes `build/sweeps/` and `doc/sweeps.rst` (not in CI) |
-| `make extras` | supply rejection over 30 mismatch samples, the corner's drift over temperature, group delay and input capacitance on the whole filter at tt, outside the sign-off, each through `signoff sim` into `build/extras`; writes `doc/extras.rst`, which gives the time of each bench |
+| `make extras` | supply rejection over 30 mismatch samples, the corner's drift over temperature, group delay and input capacitance in both modes on the whole filter at tt, the front-mode input range at every corner, and the input impedance while chopping on the front stage with its bias block, outside the sign-off, each through `signoff sim` into `build/extras`; writes `doc/extras.rst`, which gives the time of each bench |
 | `make couplings` | ranks biquad1's asymmetric couplings by the differential current that the common-mode voltage across them injects at 5 kHz, from the block bench at tt on the extracted layout (not in CI) |
 | `make datasheet RUN=... LABEL=...` | writes the README's results, the tables of `doc/datasheet.rst` and its plots from one sign-off run and the sweeps |
 
