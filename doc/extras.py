@@ -20,6 +20,7 @@ TEMPERATURES = (0, 20, 27, 45, 70)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TEMP = re.compile(r"^\.temp (\S+)$", re.MULTILINE)
 SEED = re.compile(r"^\.option seed=(\d+)", re.MULTILINE)
+OP_FAILED = "Transient op started"
 
 FIGURES = {
     "psrr": ("supply_gain_50hz_db", "supply_gain_1khz_db", "psrr_50hz_db", "psrr_1khz_db"),
@@ -72,7 +73,8 @@ def read_runs(folder, bench):
         if len(temperatures) != 1 or len(seeds) != 1:
             raise ExtrasError(f"{log.parent}/run.sp: no single .temp and seed")
         found = {}
-        for line in log.read_text().splitlines():
+        printed = log.read_text()
+        for line in printed.splitlines():
             match = FIGURE.match(line.strip())
             if not match or match.group(1) not in FIGURES[bench]:
                 continue
@@ -90,7 +92,7 @@ def read_runs(folder, bench):
         if corner not in CORNERS:
             raise ExtrasError(f"{log.parent}: no corner in the folder's name")
         runs.append({"run": log.parent.name, "corner": corner, "temp": float(temperatures[0]),
-                     "seed": int(seeds[0]), **found})
+                     "seed": int(seeds[0]), "op_failed": OP_FAILED in printed, **found})
     if not runs:
         raise ExtrasError(f"{folder}: no run of {bench}")
     return runs
@@ -115,6 +117,10 @@ def table(header, rows):
     return lines + [""]
 
 
+def megohms(value):
+    return f"{value:.0f} MOhm" if value >= 10 else f"{value:.2f} MOhm"
+
+
 def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
@@ -136,10 +142,18 @@ def view_sentence(results):
     return view_text
 
 
+def settled(run, name):
+    """A run whose operating point failed over to a transient one can sit in a
+    starved or latched state, so its figures are not used."""
+    if run["op_failed"]:
+        raise ExtrasError(f"{name} {run['run']}: the operating point failed over to a transient one")
+    return run
+
+
 def one_run(result, name):
     if len(result["runs"]) != 1:
         raise ExtrasError(f"{name} ran {len(result['runs'])} times, not once")
-    return result["runs"][0]
+    return settled(result["runs"][0], name)
 
 
 def by_corner(result, name):
@@ -147,7 +161,7 @@ def by_corner(result, name):
     if sorted(runs) != sorted(CORNERS) or len(result["runs"]) != len(CORNERS):
         raise ExtrasError(f"{name} ran at {sorted(run['run'] for run in result['runs'])}, "
                           f"not once at each of {', '.join(CORNERS)}")
-    return runs
+    return {corner: settled(run, name) for corner, run in runs.items()}
 
 
 def write_record(out, commit, results, total_seconds):
@@ -157,16 +171,29 @@ def write_record(out, commit, results, total_seconds):
 
     samples = psrr["runs"]
     seeds = sorted(run["seed"] for run in samples)
-    at_50 = [run["psrr_50hz_db"] for run in samples]
-    at_1k = [run["psrr_1khz_db"] for run in samples]
-    typical = nominal["runs"][0]
+    good = [run for run in samples if not run["op_failed"]]
+    misses = sorted((run for run in samples if run["op_failed"]), key=lambda run: run["seed"])
+    if len(good) < 2:
+        raise ExtrasError(f"psrr: only {len(good)} samples settled")
+    at_50 = [run["psrr_50hz_db"] for run in good]
+    at_1k = [run["psrr_1khz_db"] for run in good]
+    typical = one_run(nominal, "psrr_nominal")
 
-    by_temp = {run["temp"]: run["f3db_khz"] for run in drift["runs"]}
-    if sorted(by_temp) != [float(temp) for temp in TEMPERATURES]:
-        raise ExtrasError(f"corner drift ran at {sorted(by_temp)}, not {TEMPERATURES}")
-    cold, room, hot = by_temp[0.0], by_temp[27.0], by_temp[70.0]
-    drift_percent = 100 * (hot - cold) / room
+    drift_runs = {run["temp"]: run for run in drift["runs"]}
+    if sorted(drift_runs) != [float(temp) for temp in TEMPERATURES] or len(drift["runs"]) != len(TEMPERATURES):
+        raise ExtrasError(f"corner drift ran at {sorted(drift_runs)}, not {TEMPERATURES}")
+    by_temp = {temp: run["f3db_khz"] for temp, run in drift_runs.items() if not run["op_failed"]}
+    if 27.0 not in by_temp:
+        raise ExtrasError("corner drift: the run at 27 C did not settle")
+    room = by_temp[27.0]
+    if 0.0 in by_temp and 70.0 in by_temp:
+        drift_text = (f"From 0 to 70 C the corner moves by {100 * (by_temp[70.0] - by_temp[0.0]) / room:+.2f}% "
+                      "of its value at 27 C, and ")
+    else:
+        drift_text = "The drift from 0 to 70 C is not given, because a run at an end of the range is a miss, and "
     spread_percent = 100 * (max(by_temp.values()) - min(by_temp.values())) / room
+    drift_text += (f"the largest and smallest values of the {len(by_temp)} runs that settled lie "
+                   f"{spread_percent:.2f}% apart.")
 
     gd = one_run(delay, "group_delay")
     cin = one_run(results["input_cap"], "input_cap")
@@ -199,6 +226,17 @@ def write_record(out, commit, results, total_seconds):
         "of the extracted layout sets it.",
         "",
     ]
+    if misses:
+        lines += [
+            f"In {len(misses)} of the samples the operating point failed over to a transient one "
+            "(ngspice's \"Transient op started\"), which can leave the bias core or a latch in a wrong "
+            "state. These samples are listed as misses with what they printed, and the statistics "
+            f"below are taken over the other {len(good)}.",
+            "",
+        ]
+        lines += table(["Seed", "Printed at 50 Hz (dB)", "Printed at 1 kHz (dB)"], [
+            [str(run["seed"]), f"{run['psrr_50hz_db']:.1f}", f"{run['psrr_1khz_db']:.1f}"] for run in misses
+        ])
     lines += table(["Frequency", "Nominal (dB)", "Worst sample (dB)", "Median (dB)", "Mean (dB)"], [
         ["50 Hz", f"{typical['psrr_50hz_db']:.1f}", f"{min(at_50):.1f}",
          f"{statistics.median(at_50):.1f}", f"{statistics.fmean(at_50):.1f}"],
@@ -213,11 +251,14 @@ def write_record(out, commit, results, total_seconds):
         "supply, at each temperature.",
         "",
     ]
-    lines += table(["Temperature (C)", "-3 dB frequency (kHz)"],
-                   [[f"{temp:g}", f"{by_temp[float(temp)]:.4f}"] for temp in TEMPERATURES])
+    lines += table(["Temperature (C)", "-3 dB frequency (kHz)"], [
+        [f"{temp:g}", f"{by_temp[float(temp)]:.4f}" if float(temp) in by_temp else
+         f"miss: the operating point failed over to a transient one, "
+         f"and the run printed {drift_runs[float(temp)]['f3db_khz']:.4f}"]
+        for temp in TEMPERATURES
+    ])
     lines += [
-        f"From 0 to 70 C the corner moves by {drift_percent:+.2f}% of its value at 27 C, and "
-        f"its largest and smallest values in that range lie {spread_percent:.2f}% apart.",
+        drift_text,
         "",
         "Group delay",
         "-----------",
@@ -250,8 +291,7 @@ def write_record(out, commit, results, total_seconds):
          f"{cin_front['cin_cm_pf']:.3f} pF"],
         ["Common-mode input capacitance, per pin", f"{cin['cin_cm_per_pin_pf']:.3f} pF",
          f"{cin_front['cin_cm_per_pin_pf']:.3f} pF"],
-        ["Differential input resistance", f"{cin['rin_diff_mohm']:.0f} MOhm",
-         f"{cin_front['rin_diff_mohm']:.0f} MOhm"],
+        ["Differential input resistance", megohms(cin["rin_diff_mohm"]), megohms(cin_front["rin_diff_mohm"])],
     ])
     lines += [
         "The front-mode column is the same bench with front_en high and chop held low, so it "

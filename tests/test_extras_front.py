@@ -103,8 +103,8 @@ def test_different_views_fail():
 
 
 def record_results():
-    def run(corner="tt", temp=27.0, seed=1, **figures):
-        return {"run": corner, "corner": corner, "temp": temp, "seed": seed, **figures}
+    def run(corner="tt", temp=27.0, seed=1, op_failed=False, **figures):
+        return {"run": corner, "corner": corner, "temp": temp, "seed": seed, "op_failed": op_failed, **figures}
 
     def result(runs):
         return {"folder": "build/extras/x", "seconds": 60.0, "view": "Schematic of bias, front", "runs": runs}
@@ -116,7 +116,7 @@ def record_results():
     cap = {"cin_diff_pf": 0.868, "rin_diff_mohm": 3159, "cin_cm_pf": 0.085, "cin_cm_per_pin_pf": 0.042}
     return {
         "psrr_nominal": result([run(**psrr)]),
-        "psrr": result([run(seed=seed, **psrr) for seed in (1, 2)]),
+        "psrr": result([run(seed=seed, **psrr) for seed in (1, 2, 3)]),
         "corner_drift": result([run(temp=float(temp), f3db_khz=5.18) for temp in extras.TEMPERATURES]),
         "group_delay": result([run(group_delay_dc_us=83.3, group_delay_1khz_us=84.6,
                                    group_delay_2khz_us=89.1, group_delay_max_us=89.1,
@@ -139,3 +139,30 @@ def test_record_holds_the_front_mode_figures(rooted):
     assert "-10.30 / +10.20" in text
     assert "13.9 MOhm" in text and "1.208 pF" in text
     assert "commit abc1234" in text and "took 10.0 min" in text
+
+
+def test_failed_operating_point_is_read(rooted):
+    fake_run(rooted, "input_range", "tt", "Note: Transient op started\n" + RANGE_LOG)
+    run, = extras.read_runs("build", "input_range")
+    assert run["op_failed"]
+
+
+def test_single_run_with_failed_operating_point_fails():
+    with pytest.raises(extras.ExtrasError, match="transient one"):
+        extras.one_run({"runs": [{"run": "tt", "op_failed": True}]}, "chopped_input")
+
+
+def test_failed_sample_and_temperature_are_listed_as_misses(rooted):
+    results = record_results()
+    sample = results["psrr"]["runs"][2]
+    sample.update(op_failed=True, psrr_50hz_db=-107.3, psrr_1khz_db=-124.6)
+    cold = results["corner_drift"]["runs"][0]
+    cold.update(op_failed=True, f3db_khz=0.079)
+    extras.write_record("build/extras", "abc1234", results, 600.0)
+    text = (rooted / "extras.rst").read_text()
+    assert "In 1 of the samples the operating point failed" in text
+    assert "over the other 2" in text
+    assert "-107.3" in text and "95.0" in text
+    assert "the run printed 0.0790" in text
+    assert "The drift from 0 to 70 C is not given" in text
+    assert "of the 4 runs that settled" in text
