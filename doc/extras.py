@@ -230,7 +230,7 @@ def write_record(out, commit, results, total_seconds):
         lines += [
             f"In {len(misses)} of the samples the operating point failed over to a transient one "
             "(ngspice's \"Transient op started\"), which can leave the bias core or a latch in a wrong "
-            "state. These samples are listed as misses with what they printed, and the statistics "
+            "state. Each such sample is listed as a miss with what it printed, and the statistics "
             f"below are taken over the other {len(good)}.",
             "",
         ]
@@ -353,7 +353,7 @@ def write_record(out, commit, results, total_seconds):
     ]
     lines += ["Run times", "---------", "",
               "Each bench's wall time is for one signoff sim call with the cores given to make extras, "
-              "and includes signoff's extraction of both biquads. "
+              "and includes signoff's extraction of both biquads for the benches that simulate them. "
               f"The whole of make extras took {minutes(total_seconds)}.", ""]
     lines += table(["Bench", "Runs", "Folder", "Wall time"], [
         [name, str(len(result["runs"])), result["folder"], minutes(result["seconds"])]
