@@ -826,3 +826,27 @@ model_agreement 0.076%. The front_block figures are unchanged: gain_chopped
 7.985, 8.003 and 8.079 and gain_static 8.062, 8.092 and 8.165 at tt, slow and
 fast. In direct mode the parked gates draw the off switches' leakage, a few
 nA at fast, from the input source as common-mode current, not from vdd.
+
+CI over its time with the front-mode rows
+-----------------------------------------
+
+The clean-clone CI on d980c21 (``bash .ci/run`` with an empty HOME, 8 cores)
+ended green with all three sign-offs at SIGNOFF PASS, but took 2675 s
+(44.6 min) against the aim of 25 min; the run on 7f77a23, before the front
+stage, took 1206 s. The whole filter's rows took 2315 s and its faults 334 s.
+The sign-off starts the benches in the order of the rows, so the locked rows'
+benches run first and the front-mode benches last. The mismatch bench now
+runs four more AC analyses per sample (the front-mode CMRR in both chopper
+phases), each with a fresh operating point of about 12 s, and its 30 samples
+took 13 min beside the trim and CMRR benches and the two biquads' sign-offs.
+The front-mode wake-up (about 7 min per corner), the four chopped offset
+samples (about 3.2 min each), nine front-mode noise runs, the front-mode trim
+search and the front CMFB margin followed from minute 28 to minute 38.
+
+Not yet done: each of these costs one fresh operating point or more per
+analysis, so the next step is fewer resets (the front-mode CMRR's
+differential gain taken once per sample instead of once per phase, and the
+wake-up bench shortened to the 0.95 ms that the slowest crossing needs), and
+ordering the front-mode rows so that their long transients start beside the
+start-up bench. At 44.6 min on 8 cores, a machine with 2 cores would need well
+over 120 min.
