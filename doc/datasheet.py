@@ -25,6 +25,7 @@ CORNERS = ["tt", "slow", "fast"]
 MIXED = "transistors, both biquads extracted"
 VIEWS = {
     "front_block": "front stage and bias, schematic",
+    "bias_sample": "bias block alone, schematic",
     "capsym": "biquad1 extracted",
     "model": "model against transistors, both biquads extracted",
     "logic": "RTL in Icarus, no corner",

@@ -48,13 +48,14 @@ def main(argv):
              "both biquads as extracted from their layouts (capacitance only) beside the schematics "
              "of the bias block and the front stage. The rows named front_ are taken in front mode "
              "(front_en high); every other row of the whole filter is taken in direct mode with the "
-             "front stage present and off. signoff labels a figure \"on the schematic\" "
+             "front stage present and off, except bias_sample, which simulates the bias block alone "
+             "from its schematic. signoff labels a figure \"on the schematic\" "
              "whenever any block of its run comes from a schematic, so every row of the whole "
              "filter carries that label and the Source column repeats it. The command benches "
              "that simulate no schematic are labelled \"configured\": capsym (the extracted biquad1), "
              "logic (the sequencer's RTL in Icarus) and flow (the routed sequencer). The model bench "
              "compares the Verilog-A model with the transistor filter. Mismatch rows run 30 "
-             "fixed-seed samples, whose range is given, except the chopped front-mode offset and ripple, "
+             "fixed-seed samples, whose range is given (the bias block's rows at tt and at fast), except the chopped front-mode offset and ripple, "
              "which run four (`make front_offset` runs thirty). front_noise is an estimate from .noise "
              "with the choppers static and the chopped flicker terms removed. The datasheet's tables come from the same run.", "", table, "",
              "Figures per corner:", "",
