@@ -128,6 +128,11 @@ Minor findings
    * - x2 and x4 need about 140 us to slew from vss to vcm.
      - Superseded by R2.1.
      - ``wakeup``.
+   * - The kick node stuck at 0.17 to 0.33 V at ff and 0 C and on mismatch
+       samples, so bias_good never rose.
+     - Four matched clear units; the bias-good delay is cleared through two
+       inverters.
+     - ``bias_good_samples``, ``kick_cleared_samples``, ``wakeup_fast_cold``.
    * - Full-scale swing was claimed to move the common mode through the
        DDA's linear range.
      - Claim removed; a matched DDA shows no such error.

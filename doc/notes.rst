@@ -172,10 +172,11 @@ Start-up armed only by events
 The first start-up circuit was armed in power-down and cleared by the core's
 current, with nothing to restart a core that stopped while enabled: its kick
 node then drifts low through leakage and the zero-current state holds. A weak
-static pull-up (PMOS 0.15/100 um, about 20 nA, off in power-down) now keeps
-the kick armed whenever the core carries no current, and the sense mirror was
-made a full copy of the core device so that a running core overrides the
-pull-up by several times at every corner.
+static pull-up (PMOS 0.15/100 um, off in power-down) now keeps the kick armed
+whenever the core carries no current, and the sense mirror was made a full
+copy of the core device. The pull-up was taken to carry about 20 nA and the
+running core to override it at every corner; it carries 56 nA at tt, and the
+note "Kick node stuck part-way" gives where the clear lost.
 
 Shorted nodes far from vcm when the shorts opened
 -------------------------------------------------
@@ -850,3 +851,67 @@ wake-up bench shortened to the 0.95 ms that the slowest crossing needs), and
 ordering the front-mode rows so that their long transients start beside the
 start-up bench. At 44.6 min on 8 cores, a machine with 2 cores would need well
 over 120 min.
+
+Kick node stuck part-way
+------------------------
+
+At ff, 1.32 V and 0 C (bcs passives) the bias core ran but bias_good never
+rose, so the sequencer never released the shorts and the filter never woke
+(``wakeup`` at fast with 0 C, both biquads extracted). The kick node settled at
+0.25 V instead of near vss. The clear was a mirror of minimum devices (diode
+0.15/0.13 um, output 0.3/0.13 um, twice the sense current) whose output sat in
+strong inversion against the static pull-up, which carries 56 nA at tt and
+89 nA at ff and 0 C. At the strongest pull-up, and wherever the two short
+devices mismatched, the clear stopped part-way. A kick node at 0.2 to 0.4 V
+lets Mkick_clear sink more than the 1 nA that charges the bias-good delay, and
+keeps Mstart_pull drawing current from pcore, which raises the core current
+and every gm. The three sign-off corners had passed because fast sits at 70 C.
+
+The bias block alone (``bias_sample``, schematic, enable after a settled
+power-down) showed it over 30 fixed-seed mismatch samples: bias_good never
+rose in 7 samples at tt, 8 at fast and 2 at slow, and the kick node read 9.9
+to 405 mV at tt and 12.9 to 296 mV at fast, 280 to 300 us after enable.
+
+The clear is now four units of 1/2 um against a diode of the same unit, four
+times the sense current, so a running core pulls the kick node to a few mV.
+The long units leak about 5 nA each at ff and 70 C (NMOS at Vgs = 0, measured
+per um: 1.1 nA at L = 0.13 um, 5.1 nA at L = 2 um), so a short NMOS on
+bias_en cuts them off in power-down. The bias-good delay is cleared by the kick
+through two inverters, so a kick node left part-way cannot hold it low. The
+analog kick into pcore and the pull-up are kept. Over 180 runs of
+``bias_sample`` (30 samples at tt, slow and fast, each at 0 and 70 C) bias_good
+rose 13 to 45 us after enable and the kick node settled at 2.7 to 9.3 mV. On
+the whole filter with both biquads extracted, the wake-up at fast and 0 C
+takes 457.5 us, bias_startup at slow 143.1 us (135.4 before), bias_restart
+27.6, 44.3 and 15.4 us at tt, slow and fast, and the power-down current at
+fast 66.27 nA (67.25 before), each from ``signoff sim`` of its bench at that
+corner.
+
+Three other cuts were tried on the bias block alone before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - What stopped it
+   * - Eight clear units, four pull-ups in series (14 nA), and the kick to
+       both the core and the delay through two inverters
+     - The kick node cleared below 1 mV, but each kick ended within 0.1 us,
+       before the core's NMOS side had charged, so bias_good took 31 us at tt
+       and 62 us at slow against 23 and 36 before. The restart bench's
+       operating point then failed at tt, and the eight long units would leak
+       about 41 nA at ff and 70 C in power-down.
+   * - The kick pushing current into ncore instead of pulling pcore
+     - The cascode bias is fed from pcore, so a core restarted by the push
+       stayed off for 150 to 170 us at ss and 0 C.
+   * - The logic kick stretched to about 3 us by a slow first inverter, and
+       then a single pull-up with a cut
+     - ngspice stopped with "timestep too small" in about 2 to 5% of the
+       mismatch runs, at the edges where the logic kick and the clear retry the kick
+       within microseconds.
+
+The restart bench solved its operating point with the core and the kick node
+set by ``.ic``, which already needed ngspice's transient fallback at tt and
+failed there with the first cut above. It now starts from power-down with the
+core's gate lines and the kick node held by switches, raises enable at 10 us
+and lets go at 50 us.

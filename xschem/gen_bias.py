@@ -17,6 +17,7 @@ UNITS = {"1u26": 25, "2u33": 46, "0u96": 19}
 CORE_N = 25        # core nmos units per side (I_core = I_1u26)
 K = 8
 KDET = 4
+START_CLEAR = 4    # clear units against the sense diode
 
 
 PORTS = [("vdd", "inout"), ("vss", "inout"), ("bias_en", "in"), ("short", "in"),
@@ -185,7 +186,7 @@ inv("good", "good_b", "bias_good")
 # the core undershoots for a few us after the kick, so bias_good waits until a
 # core-mirrored nA current has charged kick_done after the kick ended
 mos("p", "Mkick_charge", "kick_done", "pcore", "vdd", "vdd", "1u", "20u", "about 1 nA: 20 us delay")
-mos("n", "Mkick_clear", "kick_done", "start_kick", "vss", "vss", "0.15u", "0.13u", "narrow, short: low leakage")
+mos("n", "Mkick_clear", "kick_done", "kick", "vss", "vss", "0.15u", "0.13u", "narrow, short: low leakage")
 cap("sg13g2_pr/cap_cmim.sym", "Ckick", "kick_done", "vss", "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X",
     "sets the delay with Mkick_charge")
 newrow()
@@ -215,17 +216,30 @@ mos("p", "Mcas_feed", "ncas", "pcore", "vdd", "vdd", "2.5u", "2u", "quarter of a
 mos("n", "Mcas_diode", "ncas", "ncas", "vss", "vss", "0.5u", "10u", "25x the cascode current density")
 mos("n", "Mcas_off", "ncas", "enb", "vss", "vss", "0.15u", "0.13u", "holds ncas at vss when off")
 
-# start-up
+# start-up: the clear sinks 4x the core current from matched long units, so a
+# running core pulls the kick node to within millivolts of vss against the
+# pull-up at every corner. The clear's long units leak about 5 nA each at ff
+# and 70 C, so a cut takes them off the kick node in power-down.
 mos("p", "Mstart_sense", "start_sense", "pcore", "vdd", "vdd", "10u", "2u", "copy of Mcore_p1: full core current")
-mos("n", "Mstart_diode", "start_sense", "start_sense", "vss", "vss", "0.15u", "0.13u", "short: high Vt at ff")
-mos("n", "Mstart_clear", "start_kick", "start_sense", "vss", "vss", "0.3u", "0.13u", "2x the sense current")
+mos("n", "Mstart_diode", "start_sense", "start_sense", "vss", "vss", "1u", "2u", "same unit as the clear: matched")
+for i in range(1, START_CLEAR + 1):
+    mos("n", f"Mstart_clear_{i}", "start_kick", "start_sense", "start_cut", "vss", "1u", "2u",
+        f"unit {i} of {START_CLEAR}: {START_CLEAR}x the sense current")
+mos("n", "Mstart_cut", "start_cut", "en", "vss", "vss", "0.3u", "0.13u", "short: low leakage in power-down")
 mos("p", "Mstart_reset", "start_kick", "en", "vdd", "vdd", "0.15u", "1u", "arms the kick when off")
 mos("p", "Mstart_up", "start_kick", "enb", "vdd", "vdd", "0.15u", "100u",
-    "static pull-up, about 20 nA: a core that stops while enabled is kicked again")
+    "static pull-up, about 56 nA: a core that stops while enabled is kicked again")
 cap("sg13g2_pr/cap_cmim.sym", "Cstart", "vdd", "start_kick", "model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X",
     "couples the kick up on a supply ramp")
 mos("p", "Mstart_gate", "start_x", "enb", "pcore", "vdd", "0.15u", "1u", "limits the kick to about 1 uA")
 mos("n", "Mstart_pull", "start_x", "start_kick", "vss", "vss", "0.15u", "0.13u", "short: low leakage")
+
+# the bias-good delay is cleared by the kick as a logic level, so a kick node
+# left part-way cannot hold it low
+inv("kick1", "start_kick", "kick_b")
+mos("p", "Mkick2_p", "kick", "kick_b", "vdd", "vdd", "0.15u", "1u", "L 1u: low leakage")
+mos("n", "Mkick2_n", "kick", "kick_b", "kick2_x", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
+mos("n", "Mkick2_n2", "kick2_x", "kick_b", "vss", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
 newrow()
 
 # bias_good detector: the degenerated copy (K 4, same R_b) wins below 2/3 of nominal
