@@ -915,3 +915,14 @@ set by ``.ic``, which already needed ngspice's transient fallback at tt and
 failed there with the first cut above. It now starts from power-down with the
 core's gate lines and the kick node held by switches, raises enable at 10 us
 and lets go at 50 us.
+
+Wake-up runs over the default time-out
+--------------------------------------
+
+The clean-clone CI on 9d3349d stopped the three direct-mode ``wakeup`` runs
+at signoff's default limit of 30 minutes, and the start-up run at slow ended
+after 27. A 0.6 ms cut of the wake-up deck at tt took 565 s on both the
+shipped and the mended bias block beside the same load, so the start-up change
+does not slow the run; the 2.5 ms transient with the sequencer simply runs
+close to 30 minutes on this machine. ``wakeup``, ``startup``,
+``front_wakeup`` and ``front_offset`` now have 60 minutes each.
