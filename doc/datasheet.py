@@ -197,7 +197,8 @@ def results_section(run, label):
              "the bias block and the front stage; the sign-off's Status column calls that view "
              "\"on the schematic\", because part of it is a schematic. Rows with fewer "
              "corners are taken where the specification takes them. Every row of this table is "
-             "taken in direct mode, with the front stage present and off.", ""]
+             "taken in direct mode, with the front stage present and off, except the two rows of "
+             "the bias block alone, whose mismatch samples run at tt and at fast.", ""]
     lines += rows_table("signoff/natsym.toml", run, lambda spec: not front_row(spec))
     lines += ["", "Front mode (front_en high), from the same run. The noise row is an estimate "
               "from .noise with the choppers static, in which every white term is kept and the "
