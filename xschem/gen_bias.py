@@ -154,6 +154,12 @@ def inv(name, a, y, pw="0.15u", pl="1u", nw="0.15u", nl="0.13u", why_p="L 1u: lo
 
 
 
+def stacked_rx(name, a, y, why_p="L 1u: dvdd may sit 0.1 V low"):
+    mos("p", f"M{name}_p", y, a, "vdd", "vdd", "0.15u", "1u", why_p)
+    mos("n", f"M{name}_n", y, a, f"{name}_x", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
+    mos("n", f"M{name}_n2", f"{name}_x", a, "vss", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
+
+
 # logic receivers
 inv("rx_en1", "bias_en", "enb_rx", why_p="L 1u: dvdd may sit 0.1 V low")
 inv("rx_en2", "enb_rx", "en")
@@ -237,9 +243,7 @@ mos("n", "Mstart_pull", "start_x", "start_kick", "vss", "vss", "0.15u", "0.13u",
 # the bias-good delay is cleared by the kick as a logic level, so a kick node
 # left part-way cannot hold it low
 inv("kick1", "start_kick", "kick_b")
-mos("p", "Mkick2_p", "kick", "kick_b", "vdd", "vdd", "0.15u", "1u", "L 1u: low leakage")
-mos("n", "Mkick2_n", "kick", "kick_b", "kick2_x", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
-mos("n", "Mkick2_n2", "kick2_x", "kick_b", "vss", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
+stacked_rx("kick2", "kick_b", "kick", why_p="L 1u: low leakage")
 newrow()
 
 # bias_good detector: the degenerated copy (K 4, same R_b) wins below 2/3 of nominal
@@ -301,12 +305,6 @@ def front_tail_unit(prefix, drain, gate, why):
         rppd(f"R{prefix}_{i}", a, f"{prefix}_r{i}", f"{FRONT_RES_W}e-6", f"{FRONT_TAIL_SEG_L}e-6", "vss",
              f"front tail unit segment {i} of {FRONT_TAIL_SEGMENTS}")
     unit_mos("p", f"M{prefix}", drain, gate, f"{prefix}_r{FRONT_TAIL_SEGMENTS}", "vdd", FRONT_TAIL_UNIT, 1, why)
-
-
-def stacked_rx(name, a, y, why_p="L 1u: dvdd may sit 0.1 V low"):
-    mos("p", f"M{name}_p", y, a, "vdd", "vdd", "0.15u", "1u", why_p)
-    mos("n", f"M{name}_n", y, a, f"{name}_x", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
-    mos("n", f"M{name}_n2", f"{name}_x", a, "vss", "vss", "0.15u", "0.13u", "stacked: output high in power-down")
 
 
 # front stage receivers: byp is high in direct mode, bypb is front_en on vdd
