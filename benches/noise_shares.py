@@ -62,9 +62,14 @@ class Unassigned(ValueError):
 
 
 def read_terms(path):
-    total = None
-    input_total = None
-    named = []
+    """Totals and per-source terms of one noise run. The run may print several
+    sweeps one after the other, each opening with its inoise_total line; their
+    integrals cover adjoining bands, so each name's powers add. An OSDI device
+    may print two sources under one name, so a name comes the same number of
+    times in every sweep, and all of its powers add."""
+    powers = {}
+    order = []
+    segments = 0
     with open(path) as handle:
         for raw in handle:
             line = raw.strip()
@@ -74,18 +79,26 @@ def read_terms(path):
             if match is None:
                 raise ValueError(f"unparsed noise line: {line}")
             kind, name, value = match.group(1), match.group(2), float(match.group(3))
-            if kind == "inoise_total":
-                if name is None:
-                    input_total = value
-                continue
-            if name is None:
-                total = value
-            else:
-                named.append((name, value))
-    if total is None:
+            key = (kind, name)
+            if key == ("inoise_total", None):
+                segments += 1
+            if key not in powers:
+                order.append(key)
+                powers[key] = []
+            powers[key].append(value * value)
+    if ("onoise_total", None) not in powers:
         raise ValueError("no onoise_total line")
-    if input_total is None:
+    if ("inoise_total", None) not in powers:
         raise ValueError("no inoise_total line")
+    uneven = [key for key in order if len(powers[key]) % segments]
+    if uneven:
+        kind, name = uneven[0]
+        label = f"{kind}_{name}" if name else kind
+        raise ValueError(f"{label} is printed {len(powers[uneven[0]])} times in {segments} sweeps")
+    total = sum(powers[("onoise_total", None)]) ** 0.5
+    input_total = sum(powers[("inoise_total", None)]) ** 0.5
+    named = [(name, sum(powers[(kind, name)]) ** 0.5) for kind, name in order
+             if kind == "onoise_total" and name is not None]
 
     # ngspice prints a whole-device line beside each device's own sources
     # (name, then name_source); with OSDI devices that line is not the sum of

@@ -93,12 +93,27 @@ def front_folder(run, bench, corner):
     return found[0]
 
 
+NOISE_SWEEPS = ("1k", "3k", "4k", "5k")
+
+
+def noise_density(folder):
+    """The input-referred density of one noise run from its four sweeps, which
+    meet end to end at 1, 3 and 4 kHz; each shared point is taken once."""
+    frequency, density = [], []
+    for end in NOISE_SWEEPS:
+        hertz, values = columns(folder / f"noise_density_{end}.txt", 2)
+        skip = 1 if frequency else 0
+        frequency += list(hertz[skip:])
+        density += list(values[skip:])
+    return frequency, density
+
+
 def noise(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        frequency, density = columns(run / "spec" / "noise" / corner / "noise_density.txt", 2)
+        frequency, density = noise_density(run / "spec" / "noise" / corner)
         axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=f"{corner}, direct")
-        frequency, density = columns(front_folder(run, "noise", corner) / "noise_density.txt", 2)
+        frequency, density = noise_density(front_folder(run, "noise", corner))
         axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], linestyle="--",
                     label=f"{corner}, front, choppers static")
     axes.set_xlabel("frequency (Hz)")

@@ -926,3 +926,26 @@ shipped and the mended bias block beside the same load, so the start-up change
 does not slow the run; the 2.5 ms transient with the sequencer simply runs
 close to 30 minutes on this machine. ``wakeup``, ``startup``,
 ``front_wakeup`` and ``front_offset`` now have 60 minutes each.
+
+Noise integrated to 4.47 kHz
+----------------------------
+
+The ``noise`` deck swept ``dec 20 1 5k``. An ngspice decade sweep ends at
+its last point at or below the stop, which for 20 points a decade from 1 Hz
+is 4.467 kHz, so every noise figure left out the band from 4.47 to 5 kHz,
+where the input-referred density is highest because the filter's gain falls
+there (1.12 uV/rtHz at 4.47 kHz and 1.27 at 5 kHz at slow and 70 C). The
+noise row at slow and 70 C read 59.00 uVrms and was called met; integrated to
+5 kHz it is 63.57 at 1.08 V and 62.83 at 1.32 V.
+
+The deck now runs four sweeps that meet end to end (20 points a decade to
+1 kHz, then 50 Hz steps to 3 kHz and 10 Hz steps to 5 kHz) and adds their
+squares. ngspice refers each step's output noise to the input with the gain
+at the step's upper end; with these steps the sum at slow and 70 C is 63.57
+uVrms against 63.50 from a power-law integration of the same run's density,
+0.1% high. One sweep of 462 points held every device's density at every
+point, 2.5 GB in all, and three such runs side by side were killed for memory;
+each sweep's plots are now dropped once printed, and a run peaks at 1.3 GB
+and takes about 100 s alone on one core. ``benches/noise_shares.py`` adds
+each name's powers over the sweeps. The row ``noise_slow_hot`` now holds the
+worst crossing at both supply ends in the project's own configuration.

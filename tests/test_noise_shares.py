@@ -230,3 +230,37 @@ def test_missing_include_fails(tmp_path):
     deck = write(tmp_path, "* deck\n.include absent.spice\n", "deck.sp")
     with pytest.raises(ValueError):
         noise_shares.read_netlist(deck)
+
+
+# sweeps printed one after the other, as the bench's four sweeps are
+
+def test_sweeps_add_in_power(tmp_path):
+    # the known case printed twice stands for two sweeps of equal bands: every
+    # total and term doubles in power, so the shares stay and the input-referred
+    # figures grow by the square root of two
+    text = (CASES / "noise_terms_known.txt").read_text()
+    path = write(tmp_path, text + text)
+    total, input_total, terms = noise_shares.read_terms(path)
+    once = noise_shares.read_terms(CASES / "noise_terms_known.txt")
+    assert total == pytest.approx(once[0] * 2 ** 0.5)
+    assert input_total == pytest.approx(once[1] * 2 ** 0.5)
+    result = shares_of(path)
+    assert result["pair_share_pct"] == pytest.approx(36.0, abs=0.01)
+    assert result["flicker_uvrms"] == pytest.approx(4.0 * 2 ** 0.5, abs=0.001)
+
+
+def test_term_missing_from_one_sweep_fails(tmp_path):
+    first = f"inoise_total = 4e-6\nonoise_total = 2e-6\n{CELL}.xmtail_p.nsg13_lv_pmos_idid = 2e-6\n"
+    second = "inoise_total = 4e-6\nonoise_total = 2e-6\n"
+    path = write(tmp_path, first + second)
+    with pytest.raises(ValueError):
+        noise_shares.read_terms(path)
+
+
+def test_source_printed_twice_under_one_name_adds(tmp_path):
+    # an OSDI device prints two flicker sources under one name; both count
+    text = (f"inoise_total = 4e-6\nonoise_total = 5e-6\n"
+            f"{CELL}.xmtail_p.nsg13_lv_pmos_flicker = 3e-6\n"
+            f"{CELL}.xmtail_p.nsg13_lv_pmos_flicker = 4e-6\n")
+    total, _, terms = noise_shares.read_terms(write(tmp_path, text))
+    assert dict(terms)[f"{CELL[len('onoise_total_'):]}.xmtail_p.nsg13_lv_pmos_flicker"] == pytest.approx(5e-6)
