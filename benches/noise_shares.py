@@ -140,8 +140,11 @@ def read_netlist(deck):
         if path in seen:
             continue
         seen.add(path)
-        for _, line in capsym.logical_lines(path):
-            words = re.findall(r"'[^']*'|\{[^}]*\}|\S+", line.lower())
+        for _, line in capsym.logical_lines(path, keep_case=True):
+            # names are matched in lower case, as ngspice does; an included
+            # path keeps its own case
+            spelled = re.findall(r"'[^']*'|\{[^}]*\}|\S+", line)
+            words = [word.lower() for word in spelled]
             if not words or words[0].startswith("*"):
                 continue
             if words[0] in (".control", ".endc"):
@@ -150,7 +153,7 @@ def read_netlist(deck):
             if control:
                 continue
             if words[0] == ".include":
-                target = words[1].strip("'\"")
+                target = spelled[1].strip("'\"")
                 if not os.path.isabs(target):
                     included = path.parent / target
                     if not included.exists():

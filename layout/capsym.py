@@ -47,7 +47,9 @@ def value_of(text, where):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def logical_lines(path):
+def logical_lines(path, keep_case=False):
+    """Joined lines without comments, each as (first line number, text), in lower
+    case unless keep_case is set."""
     lines = []
     with open(path) as handle:
         for number, raw in enumerate(handle, start=1):
@@ -60,7 +62,8 @@ def logical_lines(path):
                 lines[-1][1] += " " + text[1:].strip()
                 continue
             lines.append([number, text])
-    return [(number, re.sub(r"\s*=\s*", "=", text).lower()) for number, text in lines]
+    joined = [(number, re.sub(r"\s*=\s*", "=", text)) for number, text in lines]
+    return joined if keep_case else [(number, text.lower()) for number, text in joined]
 
 
 def split_parameters(tokens, where):
