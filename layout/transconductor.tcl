@@ -1,22 +1,22 @@
 # transconductor sizes in um, as in the gm_cell schematic
 set gm_sizes {
     resistor_width 0.5
-    tail_segments 10  tail_segment 110
+    tail_segments 10  tail_segment 147
     tail_w 14  tail_l 14
     pair_w 23.5  pair_l 19
     dda_w 4  dda_l 4
     switch_p_w 4  switch_p_l 0.5
     switch_n_w 2  switch_n_l 0.5
-    fix_segments 5  fix_segment 53
+    fix_segments 5  fix_segment 11.45
     b2_segments 8  b1_segments 4  b0_segments 2  trim_segment 55.6
     load_w 3  load_l 80
     load_fingers 4  loadc_fingers 1  diode_fingers 5
-    load_resistor 2912.5  loadc_resistor 11650  diode_resistor 2330  load_bar 116.5
+    load_resistor 3885  loadc_resistor 15540  diode_resistor 3108  load_bar 155.4
 }
 set variants {
     gm_1u26 {rscale 1 iscale 1 vbp vbp_unit vbn vbn_unit}
-    gm_2u33 {rscale 0.47 iscale 1.84 vbp vbp_damp vbn vbn_damp}
-    gm_0u96 {rscale 1.26 iscale 0.76 vbp vbp_damp vbn vbn_damp}
+    gm_2u33 {rscale 0.435 iscale 1.84 vbp vbp_damp vbn vbn_damp}
+    gm_0u96 {rscale 1.24 iscale 0.76 vbp vbp_damp vbn vbn_damp}
 }
 
 proc rect {layer x1 y1 x2 y2} {

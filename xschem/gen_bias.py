@@ -11,7 +11,7 @@ from gm_units import RES_W, CURRENT_RATIO, TAIL_SEGMENTS, TAIL_SEG_L, TAIL, LOAD
 from gm_units import (FRONT_LINE_UNITS, FRONT_TAIL_UNIT, FRONT_TAIL_SEGMENTS, FRONT_TAIL_SEG_L,  # noqa: E402
                       FRONT_SINK_UNIT, FRONT_SINK_SEGMENTS, FRONT_SINK_SEG_L, FRONT_RES_W)
 
-RB_L = "300u"     # rppd segment length, tuned for I_1u26 = 110 nA at typical
+RB_L = "400u"     # rppd segment length, tuned for I_1u26 = 82 nA at typical
 RB_SEGS = 8
 UNITS = {"1u26": 25, "2u33": 46, "0u96": 19}
 CORE_N = 25        # core nmos units per side (I_core = I_1u26)

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname rscale=@rscale iscale=@iscale"
-template="name=xcore rscale=1 iscale=1 lseg=55.6e-6 lfix=53e-6"
+template="name=xcore rscale=1 iscale=1 lseg=55.6e-6 lfix=11.45e-6"
 }
 V {}
 S {}

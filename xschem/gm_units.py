@@ -11,14 +11,16 @@ RES_W = 0.5
 # same drops
 CURRENT_RATIO = {"1u26": 1, "2u33": 1.84, "0u96": 0.76}
 
-# tail drop near 0.09 V, which leaves 50 mV of saturation margin at slow with fast passives;
-# 14/14 keeps the bias lines settling within about 135 us at slow and the tail flicker small
-TAIL_SEGMENTS, TAIL_SEG_L = 10, 110
+# tail drop near 0.09 V, which leaves 50 mV of saturation margin at slow with fast passives,
+# at a unit current of about 82 nA at typical: a tail or load resistor's noise current is
+# 4kT/R, so at a fixed drop it falls with the current; 14/14 keeps the bias lines'
+# gate load small and the tail flicker small
+TAIL_SEGMENTS, TAIL_SEG_L = 10, 147
 TAIL = (14, 14)
 
 # load drop about 0.17 V at 70 C, the most that fast at 1.08 V leaves room for
 LOAD_UNIT = (3, 80)
-LOAD_RES_L = 11650
+LOAD_RES_L = 15540
 
 
 def junction(width, fingers):
@@ -35,10 +37,10 @@ def junction(width, fingers):
         per_d = (width + z2) * n
     return (f"as={area_s:.4g}p ad={area_d:.4g}p ps={per_s:.4g}u pd={per_d:.4g}u")
 
-# front stage, in units of a 43-unit bias line (43/25 of the unit cell's
-# current, about 189 nA at typical); the rppd is 2 um wide because its
+# front stage, in units of a 57-unit bias line (57/25 of the unit cell's
+# current, about 188 nA at typical); the rppd is 2 um wide because its
 # mismatch in the tails and sinks is offset before chopping
-FRONT_LINE_UNITS = 43
+FRONT_LINE_UNITS = 57
 FRONT_TAIL_UNIT = (12, 7)
 FRONT_TAIL_SEGMENTS, FRONT_TAIL_SEG_L = 10, 253
 FRONT_SINK_UNIT = (6, 18)
