@@ -1126,7 +1126,7 @@ Layout
 Both biquads are drawn by one script (``layout/biquads.tcl``), each as a cell
 of its own, and each passes the PDK's DRC and LVS in its own configuration
 (``signoff/biquad1.toml``, ``signoff/biquad2.toml``). Biquad1 measures
-597 x 1676 um and biquad2, whose damping cell is ``gm_0u96``, 597 x 1810 um.
+597 x 1812 um and biquad2, whose damping cell is ``gm_0u96``, 597 x 1977 um.
 Each holds 63% of the PDK's recommended MIM total per chip (MIM.gR), so each
 cell passes the rule, but the macro as a whole holds 126% of it. The
 recommendation is therefore not met by the macro, and a chip that uses Natsym

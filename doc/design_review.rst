@@ -133,6 +133,10 @@ Minor findings
      - Four matched clear units; the bias-good delay is cleared through two
        inverters.
      - ``bias_good_samples``, ``kick_cleared_samples``, ``wakeup_fast_cold``.
+   * - A decade sweep stopped the noise integral at 4.47 kHz, hiding 63.6
+       uVrms at slow and 70 C.
+     - Sweeps end at 5 kHz; cells at 82 nA per unit, resistor drops kept.
+     - ``noise_temperature``, ``noise_slow_hot``.
    * - Full-scale swing was claimed to move the common mode through the
        DDA's linear range.
      - Claim removed; a matched DDA shows no such error.
@@ -191,8 +195,8 @@ computed from the measured cells.
      - serious
      - Tails and loads budgeted at 0.55 of the floor's power, flicker at
        12 uVrms, and code 4 placed between 5.0 and 5.15 kHz at typical.
-     - ``noise`` at the slow and hot crossing, recorded by ``make
-       crossings``.
+     - ``noise_slow_hot`` at slow and 70 C at 1.08 and 1.32 V, and
+       ``noise_temperature`` at 0 and 70 C at every corner.
    * - R3.5
      - The constant-gm bias makes every current proportional to absolute
        temperature over an rppd, so a load's rppd drop is 1.26 times larger

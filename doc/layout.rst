@@ -20,9 +20,9 @@ the bias lines, the trim lines, shorten and precharge) run down the axis on
 Metal4, mirror-symmetric about it. The node trunks run beside them on
 TopMetal1, x1 at 8 um and x2 at 12 um on either side, p halves on the left.
 
-The cell is 597 x 1676 um (1,001,461 um2, ``biquad1.area_um2`` of
-``signoff run signoff/biquad1.toml``). Each ``gm_1u26`` is 597 x 361 um and
-``gm_2u33`` is 597 x 279 um. The NMOS row with its 80 um load
+The cell is 597 x 1812 um (1,082,650 um2, ``biquad1.area_um2`` of
+``signoff run signoff/biquad1.toml``). Each ``gm_1u26`` is 597 x 400 um and
+``gm_2u33`` is 597 x 298 um. The NMOS row with its 80 um load
 fingers sets the width, and the load resistor bank and the two rows of the
 pair's quad set most of the height of each transconductor.
 
@@ -72,7 +72,7 @@ times in biquad1, and ``gm_1u26`` and ``gm_0u96`` four times in biquad2. Every s
 ``xschem/gen_gm_cell.py`` and ``xschem/gm_units.py``. The ``variants`` table
 gives each cell's scales: the degeneration bars are multiplied by ``rscale``
 and the tail and load bars are divided by ``iscale`` (1 and 1 for
-``gm_1u26``, 0.47 and 1.84 for ``gm_2u33``, 1.26 and 0.76 for ``gm_0u96``).
+``gm_1u26``, 0.435 and 1.84 for ``gm_2u33``, 1.24 and 0.76 for ``gm_0u96``).
 
 ================================== ========================= ==================================
 Device                             Schematic (um)            Drawn
@@ -153,19 +153,19 @@ LVS merges series resistors and parallel devices before it compares sizes,
 so each chain matches the schematic's single rppd, and the stacked fingers
 match the schematic's fingered device. Bars are rounded to the 5 nm grid. In
 ``gm_1u26`` every chain has exactly its schematic length. In ``gm_2u33`` the
-scaled bars are rounded, and the chains come out short by at most 0.008%:
+scaled bars are rounded, and the chains come out short by at most 0.016%:
 
 =========================== =============== ========================
 Resistor of gm_2u33          Schematic (um)  Drawn (um)
 =========================== =============== ========================
-tail, each chain             597.83         10 x 59.785 = 597.85
-Rload                        1582.88        25 x 63.315 = 1582.875
-Rloadc                       6331.52        100 x 63.315 = 6331.5
-Rdda_dio_c, Rdda_dio_s       1266.30        20 x 63.315 = 1266.3
-fixed degeneration           124.55         5 x 24.91 = 124.55
-trim bit 2                   209.056        8 x 26.13 = 209.04
-trim bit 1                   104.528        4 x 26.13 = 104.52
-trim bit 0                   52.264         2 x 26.13 = 52.26
+tail, each chain             798.913        10 x 79.89 = 798.9
+Rload                        2111.41        25 x 84.455 = 2111.375
+Rloadc                       8445.65        100 x 84.455 = 8445.5
+Rdda_dio_c, Rdda_dio_s       1689.13        20 x 84.455 = 1689.1
+fixed degeneration           24.904         5 x 4.98 = 24.9
+trim bit 2                   193.488        8 x 24.185 = 193.48
+trim bit 1                   96.744         4 x 24.185 = 96.74
+trim bit 0                   48.372         2 x 24.185 = 48.37
 =========================== =============== ========================
 
 Probed inner nets
@@ -260,10 +260,10 @@ Two ports of xdamp land on each out trunk, so their stacks are joined on
 Metal4 and Metal5 as in biquad1's xdamp. The schematic holds no dummy gate on
 x3, so none is drawn. LVS compares the layout with that schematic.
 
-The cell is 597 x 1810 um (``biquad2.area_um2`` 1.0815e6 um2). ``gm_0u96`` is
-597 x 413 um, taller than ``gm_1u26`` because its load and tail resistors are
+The cell is 597 x 1977 um (``biquad2.area_um2`` 1.1811e6 um2). ``gm_0u96`` is
+597 x 463 um, taller than ``gm_1u26`` because its load and tail resistors are
 divided by its iscale of 0.76 and its degeneration is multiplied by its rscale
-of 1.26.
+of 1.24.
 
 .. image:: biquad2.png
    :width: 300

@@ -949,3 +949,63 @@ each sweep's plots are now dropped once printed, and a run peaks at 1.3 GB
 and takes about 100 s alone on one core. ``benches/noise_shares.py`` adds
 each name's powers over the sweeps. The row ``noise_slow_hot`` now holds the
 worst crossing at both supply ends in the project's own configuration.
+
+Noise at slow and 70 C over the limit
+-------------------------------------
+
+Integrated to 5 kHz, the noise at ss MOS with wcs passives and 70 C was
+63.57 uVrms at 1.08 V and 62.83 at 1.32 V against 60 (``signoff sim
+signoff/natsym.toml noise --corner slow`` on e095fe8, both biquads
+extracted), while the shares had not moved: pairs 32% of the power,
+degeneration 28%, loads 21%, tails 11%, flicker 8%. A scratch copy of the
+model bench's cell deck (``gm_1u26`` alone with the bias block, outputs held
+at vcm, not committed) gave the cell's input-referred density at 1 kHz and
+the same corner as 1.85 times the floor of a degeneration resistor alone
+(4kT times 2/Gm). The loads and tails made 0.65 of that floor's power, and
+the pair's channel noise (idid and igig) about 1.2 times that of a resistor
+of its 2/gm. Doubling the pair's W or L, or halving both, moved the cell's
+noise by 2% at most.
+
+A tail or load resistor passes a noise current of 4kT/R, which at a fixed
+drop is 4kT I/V, so at a fixed Gm the loads' and tails' noise falls with the
+cell current while the pair's 2/gm takes more of the series resistance. The
+trim segments keep their ohms, so only the fixed degeneration gives way, and
+the current can fall until it is used up. The drops themselves were not
+raised: the loads' is held by the margin at fast and 1.08 V, and the tails'
+by the margin at ss with bcs passives at 0 C. Two attempts, each with the
+bias core's R_b and the tail, load and DDA-diode resistors lengthened by
+4/3 so that every current falls to three quarters and every drop stays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - fixed segment 14.7 um and the variants' scales 0.438 and 1.241, set
+       in the cell deck at tt for the unit Gm of before and its ratios
+     - 59.79 uVrms at slow and 70 C at 1.08 V and 59.02 at 1.32 V, but mid
+       code at tt 1.2% lower (5.263 kHz against 5.325 on the schematic
+       biquads, ``response --schematic``): with less degeneration the source
+       follows the gate less, so more of the pair's gate capacitance loads
+       the node
+   * - 2
+     - fixed segment 11.45 um, scales 0.435 and 1.24, set for a unit Gm
+       1.2% higher
+     - 58.97 uVrms at 1.08 V and 58.20 at 1.32 V, 52.16 at slow; mid code
+       at tt 5.161 kHz, best codes 2 at slow (5.155 kHz) and 7 at fast
+       (5.204 kHz), both biquads extracted. Met.
+
+Attempt 2 is the design. The figures of the whole sign-off are in the
+README's results. The two fault patches keyed on the variants' scales were cut
+again for the new values. ``benches/noise_shares.py`` lower-cased the paths
+of included files and failed its own tests in a clone under a path with
+capitals (``/tmp/w/tryA``); an included path now keeps its case.
+
+On the schematic biquads (``--schematic``) the new deck's totals come out as
+NaN for some CMFB devices of biquad2 in the sweeps above 3 kHz (``noise``
+at slow and 70 C, on e095fe8 and on attempt 1 alike), where a perfectly
+symmetric cell's common-mode devices give no differential output, so the
+noise row can only be taken on the extracted biquads, as the sign-off
+does.
