@@ -1009,3 +1009,24 @@ at slow and 70 C, on e095fe8 and on attempt 1 alike), where a perfectly
 symmetric cell's common-mode devices give no differential output, so the
 noise row can only be taken on the extracted biquads, as the sign-off
 does.
+
+CI of 149 minutes on the lower-current cells
+--------------------------------------------
+
+The clean-clone CI on d3406bd exited 0 in 8932 s on 8 cores: the whole
+filter's spec stage took 7847 s and its faults 1048 s. It is not a clean
+measure, because ``make sweeps`` ran beside it, its three transistor THD
+transients at an equal share of the machine for the first 70 minutes (each
+in its own session, so nice did not lower them), and again during the
+faults. The sign-off starts runs in row order, locked rows first. The 30
+mismatch samples of ``cmrr_50hz`` held the cores from 22:50 to 23:36, so the
+three wake-up runs began 39 minutes in and took 55 to 57 minutes each. The
+fast-cold wake-up (``wakeup_fast_cold``, 38 minutes) and the front-mode
+wake-ups (17 to 22 minutes) began 92 and 97 minutes in, because their rows
+came near the end of the project's list, and the fast-cold run ended the
+spec stage. Those two rows now head the project's rows, so their runs start
+as soon as the locked rows' runs are under way; that change was not timed by
+a CI run of its own. Each ``noise`` run now takes about 100 s alone on one
+core and peaks at 1.3 GB (four sweeps, 304 points, against 75 before), and
+the sign-off runs it 19 times. On 2 cores this CI stays far over 120
+minutes.
