@@ -1202,9 +1202,10 @@ are not rows of the specification, and stay open:
 - The macro's MIM exceeds the PDK's recommended total per chip (MIM.gR) by
   26%, although each biquad alone holds 63% of it (table under Layout).
 - At the fast corner the best trim code is 7, the end of the range, with
-  5.146 kHz and no code left beyond it. The fast, hot, low-supply crossing
-  and the slow-MOS, fast-passives crossing end there too, at 5.133 and
-  5.085 kHz (``make crossings`` on a00dbd8). No three-bit binary ladder was
+  5.204 kHz and no code left beyond it. The fast, hot, low-supply crossing
+  and the slow-MOS, fast-passives crossing ended there too, at 5.133 and
+  5.085 kHz (``make crossings`` on a00dbd8, on the cells at their former
+  current, not run again since). No three-bit binary ladder was
   found that leaves them a code without a step above 12% or more noise at
   mid code (design notes, Fast corner at the last trim code).
 - The bias block and the front stage are simulated from their schematics

@@ -201,7 +201,7 @@ their absence stops the set-up with a message).
 | `make flow_plot` | redraws the picture of the routed sequencer, `doc/natsym_wake.png` |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the sequencer and times it at the slow and fast corners |
-| `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off, the front-mode wake-up (gain) and noise among them; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8, before the front-mode benches existed). `crossings/crossings.py --benches front_wakeup front_noise --record doc/crossings_front.rst` runs the front-mode pair alone |
+| `make crossings` | every bench of the whole filter at the crossings of the specification's ranges, outside the sign-off, the front-mode wake-up (gain) and noise among them; writes `doc/crossings.rst` (40 min 47 s on 8 cores on commit a00dbd8, before the front-mode benches existed). Both records predate e095fe8 and d3406bd: their noise figures were integrated only to 4.467 kHz, on cells at the former current, and were not run again. `crossings/crossings.py --benches front_wakeup front_noise --record doc/crossings_front.rst` runs the front-mode pair alone |
 | `make sweeps` | the model bench at each corner, then THD against amplitude and the offset distribution on the model, and three THD points on the transistor filter; writes `build/sweeps/` and `doc/sweeps.rst` (not in CI) |
 | `make front_offset` | the front-mode offset bench over 30 chopped mismatch samples at typical, where the sign-off runs four; writes every sample, failed ones included, into `doc/front_offset.rst` |
 | `make extras` | supply rejection over 30 mismatch samples, the corner's drift over temperature, group delay and input capacitance in both modes on the whole filter at tt, the front-mode input range at every corner, and the input impedance while chopping on the front stage with its bias block, outside the sign-off, each through `signoff sim` into `build/extras`; writes `doc/extras.rst`, which gives the time of each bench |
