@@ -96,7 +96,7 @@ Pins
      - static trim code, binary; code 4 is mid code
    * - bias_good
      - output, vdd logic
-     - bias settled, gated with bias_en so that it is low in power-down
+     - bias core running, gated with bias_en so that it is low in power-down
    * - front_en
      - input, dvdd logic, static
      - high selects front mode (gain 8, chopped), low direct mode (front stage off and bypassed)
@@ -910,8 +910,9 @@ by about 0.25%, which the direct-mode rows above include.
 Wake-up
 -------
 
-Enable raises bias_en at once. When the bias has settled, the filter raises
-bias_good, which passes the sequencer's two synchronising flops. The node
+Enable raises bias_en at once. When the bias core runs, the filter raises
+bias_good. The cells' bias lines settle after that, before ready. bias_good
+passes the sequencer's two synchronising flops. The node
 shorts open on the fifth rising clock edge after bias_good rises (169 to
 199 us), and ready rises 14 clock periods (427 us) later. If bias_good falls
 while running, the shorts close and the count starts again. Enable low or

@@ -168,7 +168,7 @@ Biquad2 alone (`signoff/biquad2.toml`), every figure from its layout: the extrac
 | bias_en | input | high runs the bias, low is power-down (dvdd logic) |
 | short | input | high closes every node short (dvdd logic) |
 | trim2, trim1, trim0 | input | static trim code, code 4 is mid code (dvdd logic) |
-| bias_good | output | bias settled, AND bias_en (vdd logic) |
+| bias_good | output | bias core running, gated with bias_en so that it is low in power-down (vdd logic) |
 | front_en | input | static; high selects front mode (gain 8, chopped), low direct mode (dvdd logic) |
 | chop | input | chopping clock, 16.384 kHz at 50% duty from the sequencer, ignored in direct mode (dvdd logic) |
 
