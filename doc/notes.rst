@@ -998,7 +998,11 @@ bias core's R_b and the tail, load and DDA-diode resistors lengthened by
        (5.204 kHz), both biquads extracted. Met.
 
 Attempt 2 is the design. The figures of the whole sign-off are in the
-README's results. The two fault patches keyed on the variants' scales were cut
+README's results. In the clean-clone CI on d3406bd the rows that moved most
+were the ones that the current sets: active power 4.71 uW at tt (6.30 before),
+wake-up 641.5 / 794.0 / 452.5 us at tt / slow / fast (515.6 / 593.2 / 408.8),
+the fast-cold wake-up 576.4 us (457.5) and bias_startup 143.6 / 177.7 /
+110.3 us (116.7 / 143.1 / 91.4), each within its limit. The two fault patches keyed on the variants' scales were cut
 again for the new values. ``benches/noise_shares.py`` lower-cased the paths
 of included files and failed its own tests in a clone under a path with
 capitals (``/tmp/w/tryA``); an included path now keeps its case.
