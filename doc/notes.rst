@@ -1002,7 +1002,14 @@ README's results. In the clean-clone CI on d3406bd the rows that moved most
 were the ones that the current sets: active power 4.71 uW at tt (6.30 before),
 wake-up 641.5 / 794.0 / 452.5 us at tt / slow / fast (515.6 / 593.2 / 408.8),
 the fast-cold wake-up 576.4 us (457.5) and bias_startup 143.6 / 177.7 /
-110.3 us (116.7 / 143.1 / 91.4), each within its limit. The two fault patches keyed on the variants' scales were cut
+110.3 us (116.7 / 143.1 / 91.4), each within its limit.
+
+The passives crossings were run for noise alone by hand on 40458a9 (the
+cells of d3406bd), ``signoff sim crossings/passives.toml noise --corner
+ff_wcs`` and ``--corner ss_bcs``, at 0 and 70 C and at both supply ends at
+70 C: at most 54.96 uVrms at ff_wcs (70 C, 1.08 V) and 47.75 at ss_bcs (70 C,
+1.08 V), and front-mode estimates of at most 7.71 and 7.30 uVrms. The rest of
+``make crossings`` was not run again. The two fault patches keyed on the variants' scales were cut
 again for the new values. ``benches/noise_shares.py`` lower-cased the paths
 of included files and failed its own tests in a clone under a path with
 capitals (``/tmp/w/tryA``); an included path now keeps its case.
