@@ -943,9 +943,11 @@ The deck now runs four sweeps that meet end to end (20 points a decade to
 squares. ngspice refers each step's output noise to the input with the gain
 at the step's upper end; with these steps the sum at slow and 70 C is 63.57
 uVrms against 63.50 from a power-law integration of the same run's density,
-0.1% high. One sweep of 462 points held every device's density at every
-point, 2.5 GB in all, and three such runs side by side were killed for memory;
-each sweep's plots are now dropped once printed, and a run peaks at 1.3 GB
+0.1% high. The first cut of the deck (two sweeps of 462 points in all,
+their plots kept) held every device's density at every point, 2.5 GB a run,
+and 9 of 24 such runs from three ``signoff sim`` calls side by side
+were killed for memory; each sweep's plots are now dropped once printed, and
+a run peaks at 1.3 GB
 and takes about 100 s alone on one core. ``benches/noise_shares.py`` adds
 each name's powers over the sweeps. The row ``noise_slow_hot`` now holds the
 worst crossing at both supply ends in the project's own configuration.
