@@ -68,7 +68,6 @@ def read_terms(path):
     may print two sources under one name, so a name comes the same number of
     times in every sweep, and all of its powers add."""
     powers = {}
-    order = []
     segments = 0
     with open(path) as handle:
         for raw in handle:
@@ -82,22 +81,19 @@ def read_terms(path):
             key = (kind, name)
             if key == ("inoise_total", None):
                 segments += 1
-            if key not in powers:
-                order.append(key)
-                powers[key] = []
-            powers[key].append(value * value)
+            powers.setdefault(key, []).append(value * value)
     if ("onoise_total", None) not in powers:
         raise ValueError("no onoise_total line")
     if ("inoise_total", None) not in powers:
         raise ValueError("no inoise_total line")
-    uneven = [key for key in order if len(powers[key]) % segments]
+    uneven = [key for key in powers if len(powers[key]) % segments]
     if uneven:
         kind, name = uneven[0]
         label = f"{kind}_{name}" if name else kind
         raise ValueError(f"{label} is printed {len(powers[uneven[0]])} times in {segments} sweeps")
     total = sum(powers[("onoise_total", None)]) ** 0.5
     input_total = sum(powers[("inoise_total", None)]) ** 0.5
-    named = [(name, sum(powers[(kind, name)]) ** 0.5) for kind, name in order
+    named = [(name, sum(values) ** 0.5) for (kind, name), values in powers.items()
              if kind == "onoise_total" and name is not None]
 
     # ngspice prints a whole-device line beside each device's own sources
