@@ -136,7 +136,7 @@ The sequencer ``natsym_wake`` runs on dvdd and drives bias_en, short and chop.
      - high in reset, while enable is low, and until the release
    * - ready
      - output
-     - high once the output has settled
+     - high 14 clock periods after the shorts open
    * - chop
      - output
      - chopping clock for the front stage, toggled on every rising clock edge while bias_en is high (16.384 kHz, 50% duty), low while bias_en is low
@@ -917,8 +917,9 @@ shorts open on the fifth rising clock edge after bias_good rises (169 to
 199 us), and ready rises 14 clock periods (427 us) later. If bias_good falls
 while running, the shorts close and the count starts again. Enable low or
 rst_n low clears the sequencer at once, with or without a clock, so no state
-survives a power-down. The filter's output reaches 1% of its final value
-before ready at every corner.
+survives a power-down. At tt and slow the output reaches 1% of its final
+value after ready (641.5 and 794.0 us against 595.9 and 626.4 us after enable,
+from the wake-up table above).
 
 Model
 -----

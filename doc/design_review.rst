@@ -125,6 +125,10 @@ Minor findings
    * - ready rose with the shorts opening.
      - ready rises 14 periods after the shorts open.
      - ``wakeup`` prints the ready time.
+   * - ready was described as a settled output, but at tt and slow the output
+       enters its 1% band after ready.
+     - The datasheet gives ready as 14 clock periods after the shorts open.
+     - ``wakeup`` prints both times.
    * - x2 and x4 need about 140 us to slew from vss to vcm.
      - Superseded by R2.1.
      - ``wakeup``.
