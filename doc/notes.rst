@@ -1038,8 +1038,9 @@ fast-cold wake-up (``wakeup_fast_cold``, 38 minutes) and the front-mode
 wake-ups (17 to 22 minutes) began 92 and 97 minutes in, because their rows
 came near the end of the project's list, and the fast-cold run ended the
 spec stage. Those two rows now head the project's rows, so their runs start
-as soon as the locked rows' runs are under way; that change was not timed by
-a CI run of its own. Each ``noise`` run now takes about 100 s alone on one
+as soon as the locked rows' runs are under way. With that order and nothing
+else running, the clean-clone CI on 3000c37 exited 0 in 4374 s on 8 cores
+(spec stage 3739 s, faults 603 s). Each ``noise`` run now takes about 100 s alone on one
 core and peaks at 1.3 GB (four sweeps, 304 points, against 75 before), and
 the sign-off runs it 19 times. On 2 cores this CI stays far over 120
 minutes.
